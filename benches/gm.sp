@@ -9,8 +9,8 @@ Xen en_src en vdd 0 pin_drive
 
 * Bias, mirror and amplifier
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref i1 i2 irep vlk foretune_mirror
-Xamp vdd 0 ready i1 irep res fb_in fb_out foretune_amp
+Xmirror vdd 0 en iref res irep foretune_mirror
+Xamp vdd 0 ready irep res fb_in fb_out foretune_amp
 Xsq vdd 0 en fb_out clk foretune_squarer
 Xdiv clk vdd 0 div_input
 

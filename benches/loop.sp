@@ -9,13 +9,12 @@ Vdd vdd 0 {vdd}
 * Enable and code pins through the kit driver
 Ven en_src 0 {vdd}
 Xen en_src en vdd 0 pin_drive
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
-Vc0 c0_src 0 {vdd*bit0}
-Vc1 c1_src 0 {vdd*bit1}
-Vc2 c2_src 0 {vdd*bit2}
-Vc3 c3_src 0 {vdd*bit3}
-Vc4 c4_src 0 {vdd*bit4}
-Vc5 c5_src 0 {vdd*bit5}
+Vc0 c0_src 0 0
+Vc1 c1_src 0 0
+Vc2 c2_src 0 0
+Vc3 c3_src 0 0
+Vc4 c4_src 0 0
+Vc5 c5_src 0 0
 Xc0 c0_src code0 vdd 0 pin_drive
 Xc1 c1_src code1 vdd 0 pin_drive
 Xc2 c2_src code2 vdd 0 pin_drive
@@ -25,9 +24,9 @@ Xc5 c5_src code5 vdd 0 pin_drive
 
 * Oscillator under test, loop broken at fb_in
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref i1 i2 irep vlk foretune_mirror
-Xamp vdd 0 ready i1 irep res fb_in fb_out foretune_amp
-Xbank vdd 0 en vlk res code0 code1 code2 code3 code4 code5 foretune_bank
+Xmirror vdd 0 en iref res irep foretune_mirror
+Xamp vdd 0 ready irep res fb_in fb_out foretune_amp
+Xbank vdd 0 en res code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
 Xsq vdd 0 en fb_out clk foretune_squarer
@@ -35,9 +34,9 @@ Xdiv clk vdd 0 div_input
 
 * Replica that loads fb_out as the closed loop does
 Xbias_r vdd 0 en iref_r ready_r foretune_bias
-Xmirror_r vdd 0 en iref_r i1_r i2_r irep_r vlk_r foretune_mirror
-Xamp_r vdd 0 ready_r i1_r irep_r res_r fb_out fb_out_r foretune_amp
-Xbank_r vdd 0 en vlk_r res_r code0 code1 code2 code3 code4 code5 foretune_bank
+Xmirror_r vdd 0 en iref_r res_r irep_r foretune_mirror
+Xamp_r vdd 0 ready_r irep_r res_r fb_out fb_out_r foretune_amp
+Xbank_r vdd 0 en res_r code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw_r res_r 0 baw_resonator
 Xpad_r res_r 0 pad_load
 Xsq_r vdd 0 en fb_out_r clk_r foretune_squarer
@@ -49,23 +48,26 @@ Vinj fb_in 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Read the supply for the code pins
+op
+let supply = v(vdd)
+set high = $&supply
+setplot const
+
 let code = 0
 while code < 64
 
   * Set the code pins
-  let bit = code % 2
-  alterparam bit0 = $&bit
-  let bit = floor(code / 2) % 2
-  alterparam bit1 = $&bit
-  let bit = floor(code / 4) % 2
-  alterparam bit2 = $&bit
-  let bit = floor(code / 8) % 2
-  alterparam bit3 = $&bit
-  let bit = floor(code / 16) % 2
-  alterparam bit4 = $&bit
-  let bit = floor(code / 32) % 2
-  alterparam bit5 = $&bit
-  reset
+  let rest = code
+  foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+    if rest % 2
+      alter $pin dc = $high
+    else
+      alter $pin dc = 0
+    end
+    let rest = floor(rest / 2)
+  end
   if code < 10
     set tag = "0$&code"
   else
@@ -74,12 +76,13 @@ while code < 64
 
   * Sweep near fp and wide
   op
-  ac lin 1401 2.09e9 2.16e9
+  ac lin 351 2.09e9 2.16e9
   let t = v(fb_out) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t
   ac dec 20 1e3 2e10
   let t = v(fb_out) / v(fb_in)
   wrdata loop_wide_{$tag}.txt t
+  destroy all
 
   let code = code + 1
 end

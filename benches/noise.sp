@@ -14,17 +14,17 @@ Xc c_src code vdd 0 pin_drive
 
 * Loop opened at fb_in as in the loop bench
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref i1 i2 irep vlk foretune_mirror
-Xamp vdd 0 ready i1 irep res fb_in fb_out foretune_amp
-Xbank vdd 0 en vlk res code code code code code code foretune_bank
+Xmirror vdd 0 en iref res irep foretune_mirror
+Xamp vdd 0 ready irep res fb_in fb_out foretune_amp
+Xbank vdd 0 en res code code code code code code foretune_bank
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
 Xsq vdd 0 en fb_out clk foretune_squarer
 Xdiv clk vdd 0 div_input
 Xbias_r vdd 0 en iref_r ready_r foretune_bias
-Xmirror_r vdd 0 en iref_r i1_r i2_r irep_r vlk_r foretune_mirror
-Xamp_r vdd 0 ready_r i1_r irep_r res_r fb_out fb_out_r foretune_amp
-Xbank_r vdd 0 en vlk_r res_r code code code code code code foretune_bank
+Xmirror_r vdd 0 en iref_r res_r irep_r foretune_mirror
+Xamp_r vdd 0 ready_r irep_r res_r fb_out fb_out_r foretune_amp
+Xbank_r vdd 0 en res_r code code code code code code foretune_bank
 Xbaw_r res_r 0 baw_resonator
 Xpad_r res_r 0 pad_load
 Xsq_r vdd 0 en fb_out_r clk_r foretune_squarer

@@ -1,0 +1,103 @@
+* Foretune cascoded mirror
+
+.subckt foretune_mirror vdd vss en iref i1 irep
+
+* Enable inversion
+Xinven en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1 $ light load on en
+Xbufen enb vss vss vdd vdd enk sky130_fd_sc_hd__inv_1 $ keeps the RC off the en pin
+
+* Cascode gate bias
+* An L=0.22 cascode's Vsg plus the room the units need is more than the
+* unit Vsg, so the cascode gates sit on their own line vc below iref. Pv at
+* four times the unit density sets vc and holds the units 0.25 to 0.39 V
+* from vdd across the corners. Ns gets its own copy of the reference,
+* because the bias output devices on iref would leave saturation at vc.
+XPk nk iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a unit, about 15 uA
+XNk nk nk vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode for Ns
+XNs vc nk vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Nk copy, 0.1 V Vdsat at ss and 0 C
+XPv vc vc vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit L so vc tracks the unit threshold
+XCcas vc vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, grounds vc at the carrier
+
+* PMOS fingers, interdigitated
+* Each unit is two 10 um fingers around one drain stripe, and the cascodes
+* of a branch share their stripes in a row of their own. Both keep junction
+* capacitance off x1 and i1.
+XPm1_1 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit, 18 um2 at gm/Id 9, 14 units for 420 uA, 252 um2 a branch
+XPc1_1 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, L=0.22 gives the most gm*ro for its Vsg
+XPm1_2 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_2 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_3 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_3 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPmr_3 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit, four fingers so the branch keeps 72 um2
+XPcr_3 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
+XPm1_4 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_4 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_5 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_5 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_6 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_6 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_13 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_13 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPmr_1 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit
+XPcr_1 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
+XPmin x0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ input unit
+XPcin iref vc x0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cascode
+XPmr_2 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit
+XPcr_2 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
+XPm1_7 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_7 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_8 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_8 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_9 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_9 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_10 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_10 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPmr_4 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit
+XPcr_4 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
+XPm1_11 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_11 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_12 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_12 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_14 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_14 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+
+* Park while disabled
+XPpark iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
+XPvpark vc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
+XNkpark nk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
+
+* Start boost
+* Without it the outputs take about 90 ns to settle at tt, 27 C. For 10 to
+* 16 ns after en rises, replica diodes are tied to iref and vc and pulled
+* down hard, so both lines land near their working voltages and the input
+* diode and Pv settle the rest. A supply ramp gives no pulse and needs none.
+XRd enk td vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 56 kohm, with Cd sets the pulse
+XCd td vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+Xtdi td vss vss vdd vdd tdb sky130_fd_sc_hd__inv_1 $ minimum
+Xbsn en tdb vss vss vdd vdd bstb sky130_fd_sc_hd__nand2_1 $ minimum
+Xbsi bstb vss vss vdd vdd bst sky130_fd_sc_hd__inv_2 $ drives the switch and pull-down gates
+XPr1 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L lands iref near the unit Vsg
+XPr2 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr3 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr4 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr5 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr6 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr7 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr8 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr9 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr10 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr11 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr12 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr13 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr14 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr15 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr16 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XNsw rep bst iref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 to 1.2 kohm to the gate line
+XNbs rep bst vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 430 uA at tt, near 16 units of 30 uA
+XPrpark rep bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the replica node
+XPrc repc repc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight Pv in one, replica of vc
+XNsc repc bst vc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Nsw copy for vc
+XNbc repc bst vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 320 uA at tt, lands vc a little low
+XPrcpark repc bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the vc replica
+
+.ends foretune_mirror
