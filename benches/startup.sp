@@ -10,7 +10,8 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * Enable rises at 10 ns, codes set per run
-Ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+Ven en_src en_hold pwl(0 0 10n 0 10.1n {vdd})
+Vhold en_hold 0 0
 Xen en_src en vdrv 0 pin_drive
 Vc0 c0_src 0 0
 Vc1 c1_src 0 0
@@ -26,31 +27,14 @@ Xc4 c4_src code4 vdrv 0 pin_drive
 Xc5 c5_src code5 vdrv 0 pin_drive
 
 * Whole oscillator with its resonator and divider load
-Xosc vdd 0 en code0 code1 code2 code3 code4 code5 res clk foretune_osc
+Xosc vdd 0 en code0 code1 code2 code3 code4 code5 res clk fb_out fb_in foretune_osc
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
 Xdiv clk vdd 0 div_input
 
-* Broken-loop pair for the small-signal prediction, off during the transients
-Vpen pen_src 0 0
-Xpen pen_src pen vdrv 0 pin_drive
-Xbias_p vdrv 0 pen iref_p ready_p foretune_bias
-Xmirror_p vdrv 0 pen iref_p res_p irep_p foretune_mirror
-Xamp_p vdrv 0 ready_p irep_p res_p fb_in_p fb_out_p foretune_amp
-Xbank_p vdrv 0 pen res_p code0 code1 code2 code3 code4 code5 foretune_bank
-Xbaw_p res_p 0 baw_resonator
-Xpad_p res_p 0 pad_load
-Xsq_p vdrv 0 pen fb_out_p clk_p foretune_squarer
-Xdiv_p clk_p vdrv 0 div_input
-Xbias_q vdrv 0 pen iref_q ready_q foretune_bias
-Xmirror_q vdrv 0 pen iref_q res_q irep_q foretune_mirror
-Xamp_q vdrv 0 ready_q irep_q res_q fb_out_p fb_out_q foretune_amp
-Xbank_q vdrv 0 pen res_q code0 code1 code2 code3 code4 code5 foretune_bank
-Xbaw_q res_q 0 baw_resonator
-Xpad_q res_q 0 pad_load
-Xsq_q vdrv 0 pen fb_out_q clk_q foretune_squarer
-Xdiv_q clk_q vdrv 0 div_input
-Vinj fb_in_p 0 dc 0 ac 1
+* Loop joined through the injection point, zero in the transients
+Vloop fb_out fb_in dc 0 ac 0
+Iloop 0 fb_in dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -64,7 +48,7 @@ destroy all
 save v(en) v(res) v(clk) i(vdd)
 
 * Code 0 from a cold start
-tran 5p 800n 0 5p
+tran 5p 700n 0 5p
 wrdata startup_c00.txt v(en) v(res) v(clk) i(vdd)
 destroy all
 
@@ -72,24 +56,41 @@ destroy all
 foreach pin vc0 vc1 vc2 vc3 vc4 vc5
   alter $pin dc = $high
 end
-tran 5p 800n 0 5p
+tran 5p 700n 0 5p
 wrdata startup_c63.txt v(en) v(res) v(clk) i(vdd)
 destroy all
 
 * Small-signal prediction at both codes
-save v(fb_in_p) v(fb_out_p)
-alter vpen dc = $high
-op
-ac lin 351 2.09e9 2.16e9
-let t = v(fb_out_p) / v(fb_in_p)
-wrdata startup_ac_c63.txt t
-foreach pin vc0 vc1 vc2 vc3 vc4 vc5
-  alter $pin dc = 0
+* Voltage and current injection at the join give the loop gain of the closed
+* circuit with its own loading (double injection). With T_v = v(fb_out)/v(fb_in)
+* and R_i = i_return/i_forward, b = (T_v - 1)/(R_i - 1) and T = (T_v + b)/(1 + b).
+save v(fb_in) v(fb_out) i(vloop)
+alter vhold dc = $high
+foreach code 63 0
+  if $code eq 0
+    foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+      alter $pin dc = 0
+    end
+  end
+  op
+  alter vloop ac = 1
+  alter iloop ac = 0
+  ac lin 351 2.09e9 2.16e9
+  let tv = v(fb_out) / v(fb_in)
+  set vplot = $curplot
+  alter vloop ac = 0
+  alter iloop ac = 1
+  ac lin 351 2.09e9 2.16e9
+  let ri = i(vloop) / (i(vloop) + 1)
+  let b = ({$vplot}.tv - 1) / (ri - 1)
+  let t = ({$vplot}.tv + b) / (1 + b)
+  if $code eq 0
+    wrdata startup_ac_c00.txt t
+  else
+    wrdata startup_ac_c63.txt t
+  end
+  destroy all
 end
-op
-ac lin 351 2.09e9 2.16e9
-let t = v(fb_out_p) / v(fb_in_p)
-wrdata startup_ac_c00.txt t
 .endc
 
 .end

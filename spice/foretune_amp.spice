@@ -48,7 +48,7 @@ XM2_6 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XM2_7 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2_8 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2_9 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2 vdd fb_out vss sky130_fd_pr__res_high_po w=1.41 l=2 ; about 740 ohm, puts the load pole near fp with the fb_out load
+XR2 vdd fb_out vss sky130_fd_pr__res_high_po w=1.41 l=3 ; about 970 ohm, load pole near 3 GHz against the stage-1 excess phase
 
 * Replica and cascode bias
 XRcn irep nb vss sky130_fd_pr__res_high_po w=0.35 l=2.1 ; about 2.5 kohm, lifts the cascode gate 0.3 V above the replica
@@ -105,6 +105,6 @@ Xinv_n readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 Xinv_p readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkick_n kick readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; edge well under 100 ps into the kick capacitor
 Xkick_p kick readyb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCk kick g1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 19 fF, a 1.8 V step gives a short pulse on g1
+XCk kick g1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 ; 11 fF, small against the coupling so the divider keeps its gain
 
 .ends foretune_amp
