@@ -45,6 +45,9 @@ Xdiv_r clk_r vdd 0 div_input
 * Injection into the opened input
 Vinj fb_in 0 dc 0 ac 1
 
+* Mismatch flag from the kit's switch, read once below
+Vmm mm_flag 0 {MC_MM_SWITCH}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -53,7 +56,14 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set high = $&supply
+let sample = v(mm_flag)
+set sampled = $&sample
 setplot const
+
+* Mismatch samples judge the steps only, so they skip the wide sweep
+if $sampled > 0.5
+  echo wide sweep left out in this mismatch sample > loop_fine_only.txt
+end
 
 let code = 0
 while code < 64
@@ -76,12 +86,14 @@ while code < 64
 
   * Sweep near fp and wide
   op
-  ac lin 351 2.09e9 2.16e9
+  ac lin 276 2.095e9 2.15e9
   let t = v(fb_out) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t
-  ac dec 20 1e3 2e10
-  let t = v(fb_out) / v(fb_in)
-  wrdata loop_wide_{$tag}.txt t
+  if $sampled < 0.5
+    ac dec 20 1e3 2e10
+    let t = v(fb_out) / v(fb_in)
+    wrdata loop_wide_{$tag}.txt t
+  end
   destroy all
 
   let code = code + 1

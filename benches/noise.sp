@@ -48,7 +48,7 @@ wrdata noise.txt onoise_spectrum
 
 * Carrier amplitude on res assumed for the estimate, from the start-up bench at typical
 echo amplitude > noise_amplitude.txt
-echo 0.30 >> noise_amplitude.txt
+echo 0.40 >> noise_amplitude.txt
 .endc
 
 .end

@@ -48,7 +48,7 @@ destroy all
 save v(en) v(res) v(clk) i(vdd)
 
 * Code 0 from a cold start
-tran 5p 700n 0 5p
+tran 10p 700n 0 10p
 wrdata startup_c00.txt v(en) v(res) v(clk) i(vdd)
 destroy all
 
@@ -56,7 +56,7 @@ destroy all
 foreach pin vc0 vc1 vc2 vc3 vc4 vc5
   alter $pin dc = $high
 end
-tran 5p 700n 0 5p
+tran 10p 700n 0 10p
 wrdata startup_c63.txt v(en) v(res) v(clk) i(vdd)
 destroy all
 

@@ -11,6 +11,7 @@ from .wrdata import MeasureError, complex_vector, read
 
 CODES = 64
 RESOLVED_STEP = np.radians(45.0)
+FINE_ONLY_NAME = "loop_fine_only.txt"
 CSV_NAME = "loop_freq.csv"
 
 
@@ -188,8 +189,18 @@ def write_csv(path, mains):
 
 
 def measure(folder):
+    # Mismatch samples sweep near fp only, and say so in a marker file
+    fine_only = os.path.isfile(os.path.join(folder, FINE_ONLY_NAME))
+    kinds = ("fine",) if fine_only else ("fine", "wide")
+    if fine_only:
+        strays = [code for code in range(CODES)
+                  if os.path.isfile(os.path.join(folder, f"loop_wide_{code:02d}.txt"))]
+        if strays:
+            raise MeasureError(f"{FINE_ONLY_NAME} is present, yet wide sweeps exist for codes "
+                               f"{' '.join(str(code) for code in strays[:4])}")
+
     # Check every code is there
-    names = [f"loop_{kind}_{code:02d}.txt" for code in range(CODES) for kind in ("fine", "wide")]
+    names = [f"loop_{kind}_{code:02d}.txt" for code in range(CODES) for kind in kinds]
     missing = [name for name in names if not os.path.isfile(os.path.join(folder, name))]
     if missing:
         shown = ", ".join(missing[:4]) + (", ..." if len(missing) > 4 else "")
@@ -205,6 +216,9 @@ def measure(folder):
         mains.append(main)
         if count > 1:
             several.append(code)
+
+        if fine_only:
+            continue
 
         # Hold each wide sweep to code 0's grid
         # A file cut at a line boundary still parses, so its grid is what shows it.
@@ -226,7 +240,8 @@ def measure(folder):
 
     figures = tuning_figures([main.frequency for main in mains], [main.gain for main in mains],
                              [main.qloaded for main in mains])
-    figures["spurious_gain"] = worst[1].gain if worst else 0.0
+    if not fine_only:
+        figures["spurious_gain"] = worst[1].gain if worst else 0.0
 
     # Report the worst codes
     lowest = int(np.argmin([main.gain for main in mains]))
@@ -235,7 +250,9 @@ def measure(folder):
         note("loop", f"{len(several)} fine sweeps hold more than one zero-phase crossing (codes "
                      f"{' '.join(str(code) for code in several)}), the one of largest gain is the main one")
     note("loop", f"lowest gain {mains[lowest].gain:.4g} at code {lowest}, {mains[lowest].frequency:.9e} Hz")
-    if worst:
+    if fine_only:
+        note("loop", f"{FINE_ONLY_NAME} present: fine sweeps only, no spurious_gain for this run")
+    elif worst:
         note("loop", f"largest other crossing gain {worst[1].gain:.4g} at code {worst[0]}, "
                      f"{worst[1].frequency:.4e} Hz")
     else:
@@ -248,4 +265,4 @@ def measure(folder):
 
     order = ["gain_min", "span_ppm", "step_min_rel", "step_max_rel", "reversals", "spurious_gain",
              "f_code0_hz", "f_code63_hz", "qloaded_min"]
-    return {name: figures[name] for name in order}
+    return {name: figures[name] for name in order if name in figures}

@@ -2,7 +2,7 @@
 
 * Unit cell
 .subckt foretune_bank_unit top gate vdd vss
-XC top plate sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ 6.8 fF typical, sets the step and span
+XC top plate sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ 7.6 fF typical, sized for span at cap-low against the amplifier and mirror capacitance
 XS plate gate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ 252 ohm at ss 85 C 1.62 V, Ron w C 0.028 at cap-high, one shared drain for the least residue
 XL vdd vdd plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower lifts a released plate within 100 ns, then sits in weak inversion far below 2 uS
 Cplate plate vss 0.4f $ estimate, plate fringe and via stack
@@ -121,7 +121,7 @@ Xb5_30 top gate5 vdd vss foretune_bank_unit
 Xb5_31 top gate5 vdd vss foretune_bank_unit
 
 * Dummy unit for the common-centroid array
-XCD vss vss sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ matches the units, tied off
+XCD vss vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ matches the units, tied off
 XSD vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ matches the switch, tied off
 XLD vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the follower, tied off
 .ends foretune_bank

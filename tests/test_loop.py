@@ -244,3 +244,34 @@ def test_wide_sweep_must_reach_past_the_fine_one():
     main, _ = loop.main_crossing(fine, resonance(fine, fp, 4.0, 900))
     with pytest.raises(MeasureError, match="does not reach past"):
         loop.spurious_crossing(wide, resonance(wide, fp, 4.0, 900), fine, resonance(fine, fp, 4.0, 900), main)
+
+
+def test_fine_only_run_leaves_out_spurious(assemble, measure):
+    folder = assemble("loop_nominal")
+    for path in folder.glob("loop_wide_*.txt"):
+        path.unlink()
+    (folder / "loop_fine_only.txt").write_text("mismatch sample\n")
+    code, figures, notes = measure("loop", folder)
+    assert code == 0, notes
+    assert "spurious_gain" not in figures
+    known = expected("loop_nominal")
+    assert figures["f_code0_hz"] == pytest.approx(known["f_code0_hz"], rel=FREQ_PPM * 1e-6)
+    assert figures["step_max_rel"] == pytest.approx(known["step_max_rel"], abs=1e-3)
+    assert "fine sweeps only" in notes
+
+
+def test_fine_only_marker_with_wide_sweeps_fails(assemble, measure):
+    folder = assemble("loop_nominal")
+    (folder / "loop_fine_only.txt").write_text("mismatch sample\n")
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert "wide sweeps exist" in notes
+
+
+def test_wide_sweeps_missing_without_marker_fails(assemble, measure):
+    folder = assemble("loop_nominal")
+    for path in folder.glob("loop_wide_*.txt"):
+        path.unlink()
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert "missing 64 of 128" in notes
