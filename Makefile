@@ -8,8 +8,8 @@ RUN := build/run
 
 # Simulate the schematic at typical and plot frequency against code
 run:
-	signoff sim signoff/foretune.toml loop startup --corner tt --out $(RUN)
-	$(PYTHON) -m foretune plot $(RUN)/spec/loop/tt doc/freq_vs_code.png
+	signoff sim signoff/foretune.toml loop startup --corner tt --at temp=27 --samples 0 --out $(RUN)
+	$(PYTHON) -m foretune plot $(RUN)/spec/loop/tt_temp_27.0 doc/freq_vs_code.png
 
 # Measurement tests, then sign-off of every configuration
 test: pytest signoff

@@ -45,11 +45,11 @@ op
 let supply = v(vdd)
 set high = $&supply
 destroy all
-save v(en) v(res) v(clk) i(vdd)
+save v(en) v(res) v(clk) i(vdd) v(xosc.ready)
 
 * Code 0 from a cold start
 tran 10p 700n 0 10p
-wrdata startup_c00.txt v(en) v(res) v(clk) i(vdd)
+wrdata startup_c00.txt v(en) v(res) v(clk) i(vdd) v(xosc.ready)
 destroy all
 
 * Code 63 from a cold start, the resonator empty again
@@ -57,7 +57,7 @@ foreach pin vc0 vc1 vc2 vc3 vc4 vc5
   alter $pin dc = $high
 end
 tran 10p 700n 0 10p
-wrdata startup_c63.txt v(en) v(res) v(clk) i(vdd)
+wrdata startup_c63.txt v(en) v(res) v(clk) i(vdd) v(xosc.ready)
 destroy all
 
 * Small-signal prediction at both codes

@@ -43,7 +43,9 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
      - medium
      - ``fb_out`` is loaded by the squarer and by a replica amplifier whose ``res`` carries its own
        resonator and bank at the same code.
-     - loop bench, and freq_offset_ppm of the startup bench
+     - loop bench; its crossing was compared once with the closed loop's, found by voltage and
+       current injection at the join in the start-up deck: 0.09 ppm apart at code 0 and
+       0.38 ppm at code 63 (tt, 0 C, schematic)
    * - DR6
      - The divider figure passes a wrong XOR phase and a dead clock.
      - medium
@@ -75,7 +77,7 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
      - high
      - The leakers are biased at about 20 nA instead of off, which lifts a plate within about 1 us
        and stays below 2 uS at fp.
-     - bank characterisation deck (32 to 31 transient); a code-change row is not built yet
+     - codestep bench, row code_step_settle (a project row) at every corner
    * - R2
      - Dropping the 100 fF pad, ESD and bump load once the core is drawn reports span 17 % high
        and loop gain high at ss.
@@ -89,3 +91,39 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
      - Each code starts in its own transient from an operating point with ``en`` low and an empty
        resonator.
      - startup bench
+
+Changes to the plan during the first circuit
+--------------------------------------------
+
+The first circuit departs from the plan in the points below. Each change was checked by the
+runs named beside it, not by a second review; the table lists what those runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Checked by
+   * - Stage 1 is cascoded, and a two-finger trim device whose gate sees ``res`` through
+       100 kohm sets the DC level of ``res``.
+     - The uncascoded stage at L = 0.15 um put about 2.6 kohm on the tank at fp, and the
+       cascode leaves the DC level of ``res`` undefined without a hold.
+     - loop bench at every corner, gm bench
+   * - Stage 2 takes its gate straight from ``res``.
+     - With ``res`` held near one unit gate voltage by the trim, no coupling network is needed,
+       and its loss and capacitance leave the tank.
+     - loop bench, start-up bench (supply current)
+   * - The mirror has two outputs, ``i1`` (14 units) into ``res`` and ``irep`` (4 units) into the
+       amplifier's cascoded replica, which sets the stage-2 and coupling biases. The mismatch
+       figure compares these two branches.
+     - Stage 2's current is a copy of the replica, so ``irep`` is the branch that feeds it.
+     - mirror bench (bias_mismatch)
+   * - Off units are lifted by an nfet follower instead of a biased pfet leaker.
+     - The pfet in triode near ``vdd`` loaded each off unit by about 4.5 uS (see the design
+       failures).
+     - bank characterisation deck, codestep bench
+   * - The loop pins ``fb_out`` and ``fb_in`` are pins of the top level, joined by the level above.
+     - The start-up bench measures the closed loop's gain at the join by voltage and current
+       injection, which needs the join outside the cell.
+     - start-up bench (its closed-loop prediction, startup_ac files)

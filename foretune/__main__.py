@@ -14,7 +14,11 @@ COMMANDS = {
     "bias": settle.measure,
     "noise": noise.measure,
 }
-USAGE = "usage: python3 -m foretune {loop|startup|bias|noise} [DIR] | plot DIR OUT.png"
+PLOTS = {
+    "plot": plot.draw,
+    "plot-startup": plot.draw_startup,
+}
+USAGE = "usage: python3 -m foretune {loop|startup|bias|noise} [DIR] | plot DIR OUT.png | plot-startup DIR OUT.png"
 
 
 def format_value(value):
@@ -24,11 +28,11 @@ def format_value(value):
 
 
 def run(command, arguments):
-    if command == "plot":
+    if command in PLOTS:
         if len(arguments) != 2:
-            raise MeasureError(f"plot needs a folder and an output file. {USAGE}")
-        plot.draw(*arguments)
-        print(f"plot: wrote {arguments[1]}", file=sys.stderr)
+            raise MeasureError(f"{command} needs a folder and an output file. {USAGE}")
+        PLOTS[command](*arguments)
+        print(f"{command}: wrote {arguments[1]}", file=sys.stderr)
         return
 
     # Take the run folder from the argument or from signoff
@@ -50,7 +54,7 @@ def run(command, arguments):
 
 
 def main(argv):
-    if not argv or argv[0] not in (*COMMANDS, "plot"):
+    if not argv or argv[0] not in (*COMMANDS, *PLOTS):
         given = argv[0] if argv else "nothing"
         print(f"foretune: unknown command {given}. {USAGE}", file=sys.stderr)
         return 2

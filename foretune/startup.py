@@ -6,7 +6,7 @@ import numpy as np
 
 from . import note
 from .loop import fine_crossing
-from .wrdata import MeasureError, find_column, find_current, read
+from .wrdata import MeasureError, _node, find_column, find_current, read
 
 CODES = (0, 63)
 SETTLED_SHARE = 0.10
@@ -84,14 +84,17 @@ def envelope(time, res, period):
     # Keep cycles of about one period
     # Longer ones are drift between stray crossings, before the carrier is larger than the filter's residue.
     valid = np.abs(np.diff(crossings) - period) <= CYCLE_TOLERANCE * period
+
+    # Drop cycles whose local mean runs off either end of the record
+    valid &= (crossings[:-1] >= time[0] + period) & (crossings[1:] <= time[-1] - period)
     return 0.5 * (crossings[1:] + crossings[:-1]), 0.5 * (high - low), valid, crossings
 
 
-def settled_amplitude(cycle_time, amplitude, start, end):
+def settled_amplitude(cycle_time, amplitude, start, end, valid):
     # Average the last tenth, check the last fifth
     duration = end - start
-    last = cycle_time >= end - SETTLED_SHARE * duration
-    steady = cycle_time >= end - STEADY_SHARE * duration
+    last = valid & (cycle_time >= end - SETTLED_SHARE * duration)
+    steady = valid & (cycle_time >= end - STEADY_SHARE * duration)
     if np.count_nonzero(last) < 3:
         raise MeasureError("no oscillation, too few cycles at the end of the record")
     settled = float(np.mean(amplitude[last]))
@@ -134,7 +137,7 @@ def kick_amplitude(cycle_time, amplitude, valid, edge, settled):
                        "between the en edge and the 90% point")
 
 
-def measure_code(time, en, res, clk, supply, vdd):
+def measure_code(time, en, res, clk, supply, vdd, ready=None):
     start, end = float(time[0]), float(time[-1])
     duration = end - start
     edge = edge_time(time, en, 0.5 * vdd)
@@ -147,9 +150,12 @@ def measure_code(time, en, res, clk, supply, vdd):
 
     # Follow the envelope
     cycle_time, amplitude, valid, cycle_edges = envelope(time, res, period)
-    settled = settled_amplitude(cycle_time, amplitude, start, end)
+    settled = settled_amplitude(cycle_time, amplitude, start, end, valid)
     rise = rise_time(cycle_time, amplitude, valid, edge, settled)
-    kick, kick_time = kick_amplitude(cycle_time, amplitude, valid, edge, settled)
+    # Measure the kick's ring after ready where the deck records it, since the bias
+    # settling before ready rings the tank too
+    kick_edge = edge if ready is None else edge_time(time, ready, 0.5 * vdd)
+    kick, kick_time = kick_amplitude(cycle_time, amplitude, valid, kick_edge, settled)
 
     # Measure the swing over the last cycles
     if len(cycle_edges) < SWING_CYCLES + 1:
@@ -200,8 +206,12 @@ def measure_file(path, vdd):
     if len(set(columns)) != 4:
         table.fail(f"en, res, clk and the supply current share a column, header is {' '.join(table.names)}")
     en, res, clk, supply = (table.column(index) for index in columns)
+    ready_columns = [index for index in range(1, len(table.names)) if _node(table.names[index]) == "ready"]
+    if len(ready_columns) > 1:
+        table.fail(f"several ready columns, header is {' '.join(table.names)}")
+    ready = table.column(ready_columns[0]) if ready_columns else None
     try:
-        return measure_code(table.scale, en, res, clk, supply, vdd)
+        return measure_code(table.scale, en, res, clk, supply, vdd, ready)
     except MeasureError as error:
         raise MeasureError(f"{table.label}: {error}") from None
 

@@ -77,7 +77,7 @@ def test_loop_then_plot(assemble):
     output = folder / "freq.png"
     result = run(["plot", str(folder), str(output)])
     assert result.returncode == 0, result.stderr
-    matplotlib_image = pytest.importorskip("matplotlib.image")
+    import matplotlib.image as matplotlib_image
     height, width = matplotlib_image.imread(str(output)).shape[:2]
     assert (width, height) == (640, 400)
 
@@ -86,3 +86,19 @@ def test_plot_without_table_fails(tmp_path):
     result = run(["plot", str(tmp_path), str(tmp_path / "out.png")])
     assert result.returncode == 1
     assert "loop_freq.csv" in result.stderr
+
+
+def test_startup_plot(assemble):
+    folder = assemble("startup_code0_worse")
+    output = folder / "startup.png"
+    result = run(["plot-startup", str(folder), str(output)])
+    assert result.returncode == 0, result.stderr
+    import matplotlib.image as matplotlib_image
+    height, width = matplotlib_image.imread(str(output)).shape[:2]
+    assert (width, height) == (640, 400)
+
+
+def test_startup_plot_without_files_fails(tmp_path):
+    result = run(["plot-startup", str(tmp_path), str(tmp_path / "out.png")])
+    assert result.returncode == 1
+    assert "startup_c00.txt" in result.stderr

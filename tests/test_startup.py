@@ -131,3 +131,40 @@ def test_combine_picks_the_worse_code_both_ways():
         assert figures["freq_offset_ppm"] == pytest.approx(60, rel=1e-3)
     figures = startup.combine(low, high, low["frequency"], high["frequency"], 1.8)
     assert figures["span_ppm"] == pytest.approx((2.1378 / 2.1290 - 1) * 1e6)
+
+
+def test_last_cycle_cut_by_the_record_end_is_not_judged():
+    # A settled 2.13 GHz carrier whose record stops a third of a cycle into the last period
+    period = 1 / 2.13e9
+    time = np.arange(0, 300 * period + period / 3, period / 100)
+    res = 0.8 + 0.4 * np.sin(2 * np.pi * time / period)
+    cycle_time, amplitude, valid, _ = startup.envelope(time, res, period)
+    assert not valid[-1]
+    assert not valid[0]
+    settled = startup.settled_amplitude(cycle_time, amplitude, time[0], time[-1], valid)
+    assert settled == pytest.approx(0.4, rel=1e-3)
+
+
+def test_growing_envelope_still_fails_with_valid_cycles_only():
+    period = 1 / 2.13e9
+    time = np.arange(0, 300 * period, period / 100)
+    res = 0.8 + 0.4 * (time / time[-1]) * np.sin(2 * np.pi * time / period)
+    cycle_time, amplitude, valid, _ = startup.envelope(time, res, period)
+    with pytest.raises(MeasureError, match="not settled"):
+        startup.settled_amplitude(cycle_time, amplitude, time[0], time[-1], valid)
+
+
+def test_kick_is_measured_after_ready():
+    # Bias ring of 0.2 mV before ready at 80 ns, a 2 mV kick ring after it, growing to 0.4 V
+    period = 1 / 2.13e9
+    time = np.arange(0, 700e-9, period / 50)
+    amplitude = np.where(time < 80e-9, 0.2e-3, np.minimum(2e-3 * np.exp((time - 80e-9) / 40e-9), 0.4))
+    res = 0.8 + amplitude * np.sin(2 * np.pi * time / period)
+    en = np.where(time < 10e-9, 0.0, 1.8)
+    ready = np.where(time < 80e-9, 0.0, 1.8)
+    clk = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * time / period))
+    supply = np.full_like(time, -1e-3)
+    with_ready = startup.measure_code(time, en, res, clk, supply, 1.8, ready)
+    without = startup.measure_code(time, en, res, clk, supply, 1.8)
+    assert with_ready["kick"] == pytest.approx(2.1e-3, rel=0.15)
+    assert without["kick"] == pytest.approx(0.2e-3, rel=0.15)
