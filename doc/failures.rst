@@ -103,3 +103,48 @@ Fix
    The code sources are changed with ``alter``, which needs no reset.
 Run
    ``signoff sim signoff/foretune.toml loop --corner tt``, timed.
+
+Bank followers shorted by their own switches
+--------------------------------------------
+
+Symptom
+   ``startup.idd_ma`` 12.3 mA at tt against 1.8 mA, at code 63 only.
+Cause
+   The plate followers had their gates at ``vdd``. An on unit's switch holds its plate at 0 V,
+   so its follower conducted from ``vdd`` into the switch, about 180 uA a unit.
+Fix
+   Each follower's gate is the bit's inverted switch gate from the bit driver, so it is off
+   while its switch is on and lifts the plate once the switch opens.
+Run
+   The first full ``signoff run`` of the configuration, start-up bench at tt, then an operating
+   point of the whole oscillator at codes 0 and 63 (1.23 mA at both).
+
+Start-up envelope judged on a cut cycle
+---------------------------------------
+
+Symptom
+   ``envelope not settled, it changes by 8.5 %`` at tt, 85 C, while the per-cycle amplitude
+   changed by 2 % over the same 140 ns.
+Cause
+   The last cycle's local mean ran off the end of the record, which lowered its amplitude by
+   8 %, and the settling test took that cycle in.
+Fix
+   Cycles whose local-mean window leaves the record are not judged, and the settling test uses
+   only whole cycles.
+Run
+   The first full ``signoff run``, start-up bench at tt, 85 C, then the measurement rerun on
+   its files.
+
+Kick amplitude read before the kick
+-----------------------------------
+
+Symptom
+   ``startup.kick_mv`` about 0.1 mV at tt, where the tank rang with about 1.7 mV after the
+   kick.
+Cause
+   The ring was taken from the first cycles above 0.1 mV after ``en``, which were the bias
+   settling's own ring, 75 ns before ``ready`` fires the kick.
+Fix
+   The deck records ``ready``, and the ring is measured after its edge.
+Run
+   The first full ``signoff run``, start-up bench at tt.
