@@ -31,7 +31,9 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
    * - DR3
      - A triode pull-up on each off unit loads the tank and cuts span and loop gain at code 0.
      - high
-     - Each off unit's plate is held by a biased leaker of about 20 nA, below 2 uS at fp.
+     - Each off unit's plate is lifted by a minimum nfet follower on the bit's inverted gate,
+       which sits in weak inversion, far below 2 uS at fp (a biased pfet leaker was tried first
+       and failed, see the design failures).
      - loop bench at code 0, rows loop_gain and span
    * - DR4
      - 20 um2 PMOS mirrors miss 1 % matching.
@@ -75,8 +77,8 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
      - An off leaker cannot lift a plate that was just switched off, so a step from code 32 to 31
        can stay, fall or drift for milliseconds.
      - high
-     - The leakers are biased at about 20 nA instead of off, which lifts a plate within about 1 us
-       and stays below 2 uS at fp.
+     - An nfet follower on the bit's inverted gate lifts a released plate within 174 to 433 ns
+       at tt, ss and ff, and stays below 2 uS at fp.
      - codestep bench, row code_step_settle (a project row) at every corner
    * - R2
      - Dropping the 100 fF pad, ESD and bump load once the core is drawn reports span 17 % high
