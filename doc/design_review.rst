@@ -20,8 +20,9 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
      - No start-up kick: the enable ramp rings the resonator with a few microvolts, so growth to
        90 % takes 550 to 640 ns against 500 ns.
      - high
-     - ``ready`` from the bias fires a 1.8 V step through a 19 fF MIM into the stage-1 gate, which
-       pulls a charge pulse through the stage-1 transistor into ``res``.
+     - ``ready`` from the bias fires a 1.8 V step through an 11 fF MIM into the stage-1 gate, which
+       pulls a charge pulse through the stage-1 transistor into ``res``. The ring measured 0.64 to
+       1.09 mV at tt and ff (schematic), below the plan's 1.2 mV.
      - startup bench, rows startup and carrier_swing, figure kick_mv
    * - DR2
      - MIM corners squeeze span against loop gain (cap-low span, cap-high loop gain at ss, 85 C).
