@@ -102,9 +102,9 @@ Xpre res readyb nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * Start-up kick on the ready edge
 Xinv_n readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; light load on ready
-Xinv_p readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinv_p readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the nfet, light load on ready
 Xkick_n kick readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; edge well under 100 ps into the kick capacitor
-Xkick_p kick readyb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xkick_p kick readyb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet, holds the kick node high before ready
 XCk kick g1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 ; 11 fF, small against the coupling so the divider keeps its gain
 
 .ends foretune_amp

@@ -68,6 +68,12 @@ def test_error_is_one_line(assemble):
     assert "at line 2, column 3" in errors[0]
 
 
+def image_size(path):
+    import matplotlib.image as matplotlib_image
+    height, width = matplotlib_image.imread(str(path)).shape[:2]
+    return width, height
+
+
 def test_loop_then_plot(assemble):
     folder = assemble("loop_nominal")
     result = run(["loop", str(folder)])
@@ -77,9 +83,7 @@ def test_loop_then_plot(assemble):
     output = folder / "freq.png"
     result = run(["plot", str(folder), str(output)])
     assert result.returncode == 0, result.stderr
-    import matplotlib.image as matplotlib_image
-    height, width = matplotlib_image.imread(str(output)).shape[:2]
-    assert (width, height) == (640, 400)
+    assert image_size(output) == (640, 400)
 
 
 def test_plot_without_table_fails(tmp_path):
@@ -93,9 +97,7 @@ def test_startup_plot(assemble):
     output = folder / "startup.png"
     result = run(["plot-startup", str(folder), str(output)])
     assert result.returncode == 0, result.stderr
-    import matplotlib.image as matplotlib_image
-    height, width = matplotlib_image.imread(str(output)).shape[:2]
-    assert (width, height) == (640, 400)
+    assert image_size(output) == (640, 400)
 
 
 def test_startup_plot_without_files_fails(tmp_path):
