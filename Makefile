@@ -2,26 +2,45 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN := build/run
+BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest signoff plot clean
+.PHONY: run test pytest layout signoff plots gain-chain clean
 
-# Simulate the schematic at typical and plot frequency against code
+# Simulate the schematic at typical and plot frequency against code and start-up
 run:
-	signoff sim signoff/foretune.toml loop startup --corner tt --at temp=27 --samples 0 --out $(RUN)
-	$(PYTHON) -m foretune plot $(RUN)/spec/loop/tt_temp_27.0 doc/freq_vs_code.png
+	signoff sim signoff/foretune.toml loop startup --corner tt --at temp=27 --samples 0 --schematic --out $(RUN)
+	$(PYTHON) -m foretune plot $(RUN)/spec/loop/tt_temp_27.0 $(RUN)/freq_vs_code.png
+	$(PYTHON) -m foretune plot-startup $(RUN)/spec/startup/tt_temp_27.0 $(RUN)/startup.png
 
-# Measurement tests, then sign-off of every configuration
-test: pytest signoff
+# Measurement tests, the drawn core, then sign-off of every configuration
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Draw the core into build/layout
+layout: $(BLOCKS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null
+	@test -f $@ || { echo "layout: $< wrote no $@"; exit 1; }
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Refresh the committed plots from a finished make run
+plots:
+	cp $(RUN)/freq_vs_code.png $(RUN)/startup.png doc/
+
+# Tabulate the loop's gain chain at ss into doc/gain_chain.rst
+gain-chain:
+	$(PYTHON) benches/gain_chain.py
 
 clean:
 	rm -rf build

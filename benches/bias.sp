@@ -7,6 +7,11 @@ Foretune bias and mirror start-up from enable and from a supply ramp
 * over 10 us with the driver input tied to it.
 .param ramp=0
 
+* Integrate with gear
+* Trapezoidal steps of 0.5 ns leave a 1 ns sawtooth of about 1 % on the
+* load currents, which the settling check would read as drift.
+.option method=gear
+
 * Drive supply and enable
 Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
 Vstim stim vdd PWL(0 {-vdd*(1-ramp)} 20n {-vdd*(1-ramp)} 20.1n 0)
@@ -14,28 +19,30 @@ Xdrive stim en vdd 0 pin_drive
 
 * Place bias and mirror
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref i1 irep foretune_mirror
+Xmirror vdd 0 en iref i1 ib s1 s2 vbn foretune_mirror
 Cready ready 0 20f $ amplifier kick input, estimate
 
 * Hold loads at working voltages
 * They ramp with the supply in the ramp run, so that no drain junction is
 * forward biased while the supply is still low.
 Vload1 i1 0 PWL(0 {0.8*(1-ramp)} 10u 0.8)
-Vload3 irep 0 PWL(0 {1.1*(1-ramp)} 10u 1.1)
+Vloadb ib 0 PWL(0 {1.4*(1-ramp)} 10u 1.4)
+Vload_s1 s1 0 PWL(0 {0.27*(1-ramp)} 10u 0.27)
+Vload_s2 s2 0 PWL(0 {0.27*(1-ramp)} 10u 0.27)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) v(iref) v(ready) i(vdd) i(vload1) i(vload3)
+save v(vdd) v(en) v(iref) v(ready) i(vdd) i(vload1) i(vloadb) i(vload_s1) i(vload_s2)
 
 * Step en from an operating point with en low
 tran 20p 400n 0 0.5n
 echo
 let idd_off_ua = -i(vdd)[0]*1e6
-let own = -i(vdd) - i(vload1) - i(vload3)
+let own = -i(vdd) - i(vload1) - i(vloadb)
 let own_on = -1
 meas tran own_on avg own from=350n to=400n
-wrdata bias_en.txt v(en) i(vload1) i(vload3) v(iref)
+wrdata bias_en.txt v(en) i(vload1) i(vloadb) i(vload_s1) i(vload_s2) v(iref)
 
 * Measure the ready delay
 * A failed measure would keep an earlier value, so each starts from -1 and
@@ -73,10 +80,10 @@ echo
 * The iref pin rides on the supply, so the ramp run follows its distance
 * from vdd, which is the mirror's gate-source voltage.
 let iref_from_vdd = v(vdd) - v(iref)
-let own = -i(vdd) - i(vload1) - i(vload3)
+let own = -i(vdd) - i(vload1) - i(vloadb)
 let own_ramp = -1
 meas tran own_ramp avg own from=11.5u to=12u
-wrdata bias_ramp.txt v(vdd) i(vload1) i(vload3) iref_from_vdd
+wrdata bias_ramp.txt v(vdd) i(vload1) i(vloadb) i(vload_s1) i(vload_s2) iref_from_vdd
 if own_ramp gt 0
   let idd_ramp_ua = own_ramp*1e6
   print idd_ramp_ua

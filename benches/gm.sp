@@ -1,4 +1,4 @@
-* Foretune stage-1 transconductance
+* Foretune stage-1 transconductance at the carrier
 
 .include benches/drive.spice
 .include benches/loads.spice
@@ -9,10 +9,11 @@ Xen en_src en vdd 0 pin_drive
 
 * Bias, mirror and amplifier
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref res irep foretune_mirror
-Xamp vdd 0 ready irep res fb_in fb_out foretune_amp
-Xsq vdd 0 en fb_out clk foretune_squarer
+Xmirror vdd 0 en iref res ib s1 s2 vbn foretune_mirror
+Xamp vdd 0 ready res fb_in fb_out ib s1 s2 foretune_amp
+Xsq vdd 0 en res clk foretune_squarer
 Xdiv clk vdd 0 div_input
+Cfb fb_out 0 10f $ loop join
 
 * Drain at AC ground, DC left free
 Vsense res res_ac 0
@@ -25,10 +26,15 @@ op
 let vres = v(res)
 echo "vres_v = $&vres"
 
-* Measure where the coupling network passes the signal
-ac lin 1 100e6 100e6
-let gm = -real(i(vsense) / v(xamp.g1))
+* Measure at the carrier
+* The source bypass shapes gm well below fp, so only the in-phase part at
+* 2.1 GHz is the sustaining gm.
+ac lin 1 2.1e9 2.1e9
+let y = -i(vsense) / v(xamp.g1)
+let gm = real(y)
+let gm_phase_deg = ph(y)*180/pi
 echo "gm = $&gm"
+echo "gm_phase_deg = $&gm_phase_deg"
 .endc
 
 .end

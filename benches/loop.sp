@@ -24,23 +24,25 @@ Xc5 c5_src code5 vdd 0 pin_drive
 
 * Oscillator under test, loop broken at fb_in
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref res irep foretune_mirror
-Xamp vdd 0 ready irep res fb_in fb_out foretune_amp
+Xmirror vdd 0 en iref res ib s1 s2 vbn foretune_mirror
+Xamp vdd 0 ready res fb_in fb_out ib s1 s2 foretune_amp
 Xbank vdd 0 en res code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
-Xsq vdd 0 en fb_out clk foretune_squarer
+Xsq vdd 0 en res clk foretune_squarer
 Xdiv clk vdd 0 div_input
+Cfb fb_out 0 10f $ loop join, as in foretune_osc
 
 * Replica that loads fb_out as the closed loop does
 Xbias_r vdd 0 en iref_r ready_r foretune_bias
-Xmirror_r vdd 0 en iref_r res_r irep_r foretune_mirror
-Xamp_r vdd 0 ready_r irep_r res_r fb_out fb_out_r foretune_amp
+Xmirror_r vdd 0 en iref_r res_r ib_r s1_r s2_r vbn_r foretune_mirror
+Xamp_r vdd 0 ready_r res_r fb_out fb_out_r ib_r s1_r s2_r foretune_amp
 Xbank_r vdd 0 en res_r code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw_r res_r 0 baw_resonator
 Xpad_r res_r 0 pad_load
-Xsq_r vdd 0 en fb_out_r clk_r foretune_squarer
+Xsq_r vdd 0 en res_r clk_r foretune_squarer
 Xdiv_r clk_r vdd 0 div_input
+Cfb_r fb_out_r 0 10f $ the replica's own join
 
 * Injection into the opened input
 Vinj fb_in 0 dc 0 ac 1
@@ -85,8 +87,13 @@ while code < 64
   end
 
   * Sweep near fp and wide
-  op
-  ac lin 276 2.095e9 2.15e9
+  * Samples at tt sweep only around fp, in 1 MHz steps. The corner runs step
+  * 0.5 MHz from below the series resonance, where the phase turns fastest.
+  if $sampled > 0.5
+    ac lin 31 2.116e9 2.146e9
+  else
+    ac lin 111 2.095e9 2.15e9
+  end
   let t = v(fb_out) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t
   if $sampled < 0.5

@@ -6,35 +6,44 @@
 
 Vdd vdd 0 {vdd}
 
-* Enable high, every code bit high
-Ven en_src 0 {vdd}
+* Enable rises at 10 ns in the transient and is high for .ac and .noise
+Ven en_src 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
 Xen en_src en vdd 0 pin_drive
 Vcode c_src 0 {vdd}
 Xc c_src code vdd 0 pin_drive
 
-* Loop opened at fb_in as in the loop bench
+* Oscillator from its blocks, as foretune_osc joins them
 Xbias vdd 0 en iref ready foretune_bias
-Xmirror vdd 0 en iref res irep foretune_mirror
-Xamp vdd 0 ready irep res fb_in fb_out foretune_amp
+Xmirror vdd 0 en iref res ib s1 s2 vbn foretune_mirror
+Xamp vdd 0 ready res fb_in fb_out ib s1 s2 foretune_amp
 Xbank vdd 0 en res code code code code code code foretune_bank
+Xsq vdd 0 en res clk foretune_squarer
+Cfb fb_out 0 10f $ loop join, as in foretune_osc
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
-Xsq vdd 0 en fb_out clk foretune_squarer
 Xdiv clk vdd 0 div_input
-Xbias_r vdd 0 en iref_r ready_r foretune_bias
-Xmirror_r vdd 0 en iref_r res_r irep_r foretune_mirror
-Xamp_r vdd 0 ready_r irep_r res_r fb_out fb_out_r foretune_amp
-Xbank_r vdd 0 en res_r code code code code code code foretune_bank
-Xbaw_r res_r 0 baw_resonator
-Xpad_r res_r 0 pad_load
-Xsq_r vdd 0 en fb_out_r clk_r foretune_squarer
-Xdiv_r clk_r vdd 0 div_input
-Vinj fb_in 0 dc 0 ac 1
+
+* Loop join for the transient, opened for .ac and .noise
+* Rjoin closes the loop while Rinj leaves Vinj off, and the two are swapped
+* after the transient so that fb_in is driven from Vinj.
+Rjoin fb_out fb_in 1m
+Rinj inj fb_in 1e12
+Vinj inj 0 dc 0 ac 1
 
 .control
 set wr_singlescale
 set wr_vecnames
-op
+
+* Run the closed loop to its settled amplitude
+save v(en) v(res) v(clk) i(vdd)
+tran 20p 500n 0 20p
+wrdata noise_tran.txt v(en) v(res) v(clk) i(vdd)
+destroy all
+
+* Open the loop at fb_in
+save all
+alter rjoin = 1e12
+alter rinj = 1m
 
 * Locate fp and the loaded Q
 ac lin 1401 2.09e9 2.16e9
@@ -45,10 +54,6 @@ wrdata noise_loop.txt t
 noise v(res) vinj lin 281 2.09e9 2.16e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
-
-* Carrier amplitude on res assumed for the estimate, from the start-up bench at typical
-echo amplitude > noise_amplitude.txt
-echo 0.40 >> noise_amplitude.txt
 .endc
 
 .end

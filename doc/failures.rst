@@ -3,7 +3,11 @@ Design failures
 
 Each entry gives the symptom, the cause, the fix and the run that showed it. Runs named
 "development loop deck" were private ngspice runs at typical with bench current sources in
-place of the bias and mirror; every other run is a ``signoff sim`` of the schematic.
+place of the bias and mirror. The development decks of the corner and layout work (a loop
+deck at codes 0 and 63, an admittance breakdown of ``res``, and a short start-up transient
+with the bank replaced by its code-0 capacitance and loss) ran through ``signoff sim`` on a
+scratch configuration and are not kept. Every other run is a ``signoff sim`` or
+``signoff run`` of the configurations in ``signoff/``.
 
 Low-frequency loop crossing from a shared bias node
 ---------------------------------------------------
@@ -148,3 +152,221 @@ Fix
    The deck records ``ready``, and the ring is measured after its edge.
 Run
    The first full ``signoff run``, start-up bench at tt.
+
+Loop gain at ss lost to loading of the tank
+-------------------------------------------
+
+Symptom
+   ``gain_min`` 1.67 at ss, 85 C, code 63 in the first circuit with separately biased stages,
+   against 2.23 before the rework.
+Cause
+   The admittance breakdown of ``res`` at fp gave 0.87 mS for the resonator, 0.25 mS for the
+   bank's switches, 0.13 mS for the trim device's drain (L = 0.15 um), 0.06 mS for the
+   mirror output, 0.055 mS for the stage-2 gate (Miller through a lagging load) and 0.045 mS
+   for the squarer's feedback resistor. Stage 2 drove a load that was mostly capacitance
+   at fp, so its gain was 1.95.
+Fix
+   The trim device is long (L = 1 um), stage 2 is cascoded with 24 unit fingers, stage 1 has
+   16, the squarer's feedback resistor is 200 kohm and the coupling resistor 800 ohm. The
+   low-frequency crossing stays low because both stages' source bypasses act as high-passes.
+Run
+   Development loop deck and admittance breakdown, ss at 0 and 85 C, codes 0 and 63.
+
+Larger source bypass moved the loop phase
+-----------------------------------------
+
+Symptom
+   ``gain_min`` fell from 2.70 to 2.58 at ss, 85 C with the source bypasses at 2 pF instead of
+   1 pF, and the loaded Q fell from 797 to 691.
+Cause
+   The bypass's phase lead at fp offsets the lag of the stage-2 load. With less lead the
+   oscillation sits further from the tank's peak.
+Fix
+   The bypasses stay at 1 pF and 1.5 pF.
+Run
+   Development loop deck at ss and ff, 85 C, with the drawn bank's parasitics estimated.
+
+Amplitude set by the stack's knee
+---------------------------------
+
+Symptom
+   In the whole-circuit transient at tt the carrier on ``res`` grew to 0.38 V (code 63) and
+   0.48 V (code 0), and the stage-1 cascode's drain-source voltage fell to 28 mV at the
+   trough.
+Cause
+   Nothing limited the amplitude before the cascode left saturation. Four regulator designs
+   failed first:
+
+   * A rectifier pulling the stage-2 source gate down through 5 kohm moved that gate by
+     20 mV, because the 2 pF of source gates needs tens of microamps.
+   * A peak follower driving a steering device on ``s2`` left that device 0.35 V below its
+     threshold, since the follower drops a whole VGS with body effect.
+   * A weak-inversion detector biased from a resistive tap worked at 0.27 V, but its rest
+     current rose tenfold from 0 to 85 C and took 160 uA from stage 2 at ss, 85 C, which
+     cost 12 % of loop gain.
+   * A minimum-length current mirror after the detector took 190 uA at rest at ff from its
+     own channel-length modulation.
+Fix
+   The detector Mq rests at half the current of a diode Mqr fed with 2 uA, so its rest current
+   holds over temperature, and Px (L = 0.3 um) returns 50 times its current into ``s2``. The
+   trim device is narrower, which lifts ``res`` to 0.9 V. The carrier now settles at 0.29 V
+   (code 63) and 0.32 V (code 0) at tt, and the least cascode drain-source voltage is
+   167 mV.
+Run
+   Short start-up transient with the bank replaced, tt and ss, then the whole-circuit start-up
+   transient at tt, codes 0 and 63.
+
+Bias bench reading trapezoidal ringing as drift
+-----------------------------------------------
+
+Symptom
+   ``bias_en.txt: i(vload1): still moving, by 1.71 %`` at ss and ff.
+Cause
+   With 0.5 ns steps the trapezoidal rule left a 1 ns sawtooth of about 1 % on the load
+   currents, which the settling check counts as drift.
+Fix
+   The bias deck integrates with gear.
+Run
+   ``signoff sim`` of the bias bench at tt, ss and ff.
+
+Gate-bias branch out of saturation at 1.62 V
+--------------------------------------------
+
+Symptom
+   ``bias.start_ramp_ns`` 153.5 ns at ss, from the ``ib`` load alone.
+Cause
+   The cascoded PMOS output for ``ib`` had 0.22 V of room below 1.62 V, with its load at 1.4 V.
+Fix
+   The ``ib`` output has no cascode, and the cascode gate sits 0.22 V above ``nb`` instead of
+   0.25 V. The ramp settles in 54.6 ns.
+Run
+   ``signoff sim`` of the bias bench at ss.
+
+Span lost to the drawn bank's parasitics
+----------------------------------------
+
+Symptom
+   ``loop.span_ppm`` 2249 at ff, 85 C with the drawn and extracted bank, against 2604 with the
+   schematic bank on the same amplifier.
+Cause
+   Each unit's plate carries about 2.2 fF to ground once drawn (0.71 fF of MIM bottom plate,
+   0.69 fF between the switch's drain and source strips, 0.3 fF in the follower and 0.35 fF of
+   wiring), against 0.4 fF estimated, and the metal4 grid adds 33 fF against 10 fF. Off units
+   therefore keep more capacitance at code 0.
+Fix
+   The unit is a 2 um MIM with a W = 6 um switch, which gives 2676 ppm at ff, 85 C with the
+   drawn parasitics estimated. The coupling resistor went from 550 to 800 ohm to win back the
+   loop gain that the larger bank costs at code 63.
+Run
+   ``signoff run signoff/foretune_bank.toml``, the loop bench at ff, 85 C with the extracted
+   bank, and the development loop deck with 1.8, 2.0 and 2.1 um units.
+
+Unused gate contacts under the metal1 minimum area
+--------------------------------------------------
+
+Symptom
+   492 met1.6 errors in Magic's full DRC of the first bank layout.
+Cause
+   At L = 0.15 um the kit's MOS generator alternates the gate contacts of a multi-finger
+   device between top and bottom, each with 0.067 um^2 of metal1. The contacts on the side
+   that carries no wire stood alone.
+Fix
+   The fingers are joined by a poly bar on the wired side, and the unused contacts are widened
+   into a metal1 strip (units) or joined by a metal1 rail (drivers).
+Run
+   Layout build, then Magic DRC with ``drc style drc(full)`` on the bank.
+
+Guard-ring ties and a via2 below their enclosures
+-------------------------------------------------
+
+Symptom
+   133 met1.4 and 24 via2.4a errors in the bank's bit drivers.
+Cause
+   The metal1 over each guard ring's contact was 0.015 um wider than the contact, and the
+   via2 of the NAND's middle node sat on a 0.26 um metal2 pad.
+Fix
+   The metal1 extends 0.06 um past the contact, and every via2 pad is 0.37 um in one direction.
+Run
+   Magic full DRC of the bank.
+
+Bank plates unreachable by the benches' probes
+----------------------------------------------
+
+Symptom
+   Magic refused the label ``xb5_0/plate``, and the plates of bit 5 came out of extraction
+   unnamed, so the code-step bench's ``v(xbank.xb5_0.plate)`` had no node.
+Cause
+   Magic labels cannot hold "/", and the matcher cannot tell identical units apart.
+Fix
+   The plates are labelled ``xb5_0_plate`` and ``xb5_31_plate``, the names that an extracted
+   cell gives ``xbank.xb5_0.plate``.
+Run
+   ``signoff extract signoff/foretune_bank.toml foretune_bank``.
+
+Mirror gates left floating by integer division
+----------------------------------------------
+
+Symptom
+   LVS found 20 nfet groups in the mirror layout against 18, and ``vc`` merged into ``iref``.
+Cause
+   The layout script computed device offsets as w / 2 in Tcl, which is integer division for
+   W = 5 and L = 1, so the gate pads were joined 0.5 um off their place.
+Fix
+   Sizes are read as doubles before any division.
+Run
+   ``signoff extract signoff/foretune_mirror.toml foretune_mirror``.
+
+Pulse capacitor bottom plate unconnected
+----------------------------------------
+
+Symptom
+   LVS: port ``vss`` lacked the pulse capacitor's bottom plate.
+Cause
+   The placement helper returned the plate height from a variable it had already
+   overwritten, so the metal3 tie was drawn below the plate.
+Fix
+   Capacitors are placed by origin, and the plate extents follow from w and l.
+Run
+   ``signoff extract signoff/foretune_mirror.toml foretune_mirror``.
+
+Via2 inside the cascode-bias capacitor
+--------------------------------------
+
+Symptom
+   12 capm.8 markers ("MiM cap spacing to via2") at the vdd tie of Ccas.
+Cause
+   The MIM generator's abutment box leaves out the plate's 1.46 um rim, so placing by that
+   box put the cap layer over the tie's via2.
+Fix
+   The capacitor is placed by its origin, and the tie sits 0.5 um beyond the cap layer.
+Run
+   ``signoff run signoff/foretune_mirror.toml --only drc``.
+
+Replica diode too far from a well tap
+-------------------------------------
+
+Symptom
+   17 LU.3 markers on the far end of the 16 um replica diodes.
+Cause
+   The replica's only tap was on the rail above, 17 um from its far end.
+Fix
+   N-tap strips run down both sides of the replica.
+Run
+   ``signoff run signoff/foretune_mirror.toml --only drc``.
+
+Shorts and open ends in the first amplifier layout
+--------------------------------------------------
+
+Symptom
+   LVS merged ``kick`` with ``readyb`` and put Mr1's source on ``vss``, a seventh Rt segment
+   had a floating end, the Cb and Ccn taps reached ground only through the substrate, and
+   Magic flagged capm.11 between Ck and Cc and LU.2 at Mqr.
+Cause
+   A via landed beside the kick drain strip, the route from Rb's ground end crossed the
+   ``sr`` via stack, an odd segment count left a resistor end at the top, the tap rows had no
+   via onto the ground spine, the two MIMs sat 1.34 um apart, and Mqr had no p-tap within
+   15 um.
+Fix
+   Each was moved or joined in the layout script; resistor segment counts are always even.
+Run
+   ``signoff extract`` and ``signoff run`` of signoff/foretune_amp.toml.

@@ -55,25 +55,23 @@ def _refine(freq, t, k, steps):
     width = log_f[k + 1] - log_f[k]
     x = (log_f[low:high + 1] - log_f[k]) / width
 
-    # Unwrap from the bracket's first point
-    path = np.concatenate(([0.0], np.cumsum(steps[low:high])))
-    phase = path - path[k - low] + np.angle(t[k])
-    magnitude = np.log(np.maximum(np.abs(t[low:high + 1]), 1e-300))
-
-    # Fit through the window, solve in the bracket
+    # Fit the inverse gain through the window
+    # Near a resonance 1/T is close to a straight line in frequency, where the
+    # phase of T is an arctangent, so coarse sweeps still resolve the crossing.
+    inverse = 1.0 / t[low:high + 1]
     degree = high - low
-    phase_poly = np.polyfit(x, phase, degree)
-    gain_poly = np.polyfit(x, magnitude, degree)
-    ends = np.polyval(phase_poly, [0.0, 1.0])
+    imag_poly = np.polyfit(x, inverse.imag, degree)
+    real_poly = np.polyfit(x, inverse.real, degree)
+    ends = np.polyval(imag_poly, [0.0, 1.0])
     if ends[0] * ends[1] < 0:
-        root = brentq(lambda v: np.polyval(phase_poly, v), 0.0, 1.0, xtol=1e-14)
+        root = brentq(lambda v: np.polyval(imag_poly, v), 0.0, 1.0, xtol=1e-14)
     else:
         # Take the end that sits on the crossing, since an exact zero leaves no sign change.
         root = float(np.argmin(np.abs(ends)))
     frequency = float(np.exp(log_f[k] + root * width))
-    slope = np.polyval(np.polyder(phase_poly), root) / width / frequency
-    gain = float(np.exp(np.polyval(gain_poly, root)))
-    return Crossing(frequency, gain, float(slope), True, float(freq[k]), float(freq[k + 1]))
+    real = float(np.polyval(real_poly, root))
+    slope = -np.polyval(np.polyder(imag_poly), root) / real / width / frequency
+    return Crossing(frequency, 1.0 / real, float(slope), True, float(freq[k]), float(freq[k + 1]))
 
 
 def zero_phase_crossings(freq, t):

@@ -6,7 +6,8 @@ import numpy as np
 
 from . import note
 from .loop import fine_crossing
-from .wrdata import MeasureError, read
+from .startup import settled_carrier
+from .wrdata import MeasureError, find_column, read
 
 OFFSET = 100e3
 
@@ -47,21 +48,19 @@ def read_density(path):
 
 
 def read_amplitude(path):
-    table = read(path, min_rows=1, scale=False)
-    columns = [index for index in range(len(table.names)) if "amplitude" in table.names[index]]
-    if len(columns) != 1:
-        table.fail(f"expected one amplitude column, header is {' '.join(table.names)}")
-    if table.data.shape[0] != 1:
-        table.fail(f"expected one row, found {table.data.shape[0]}")
-    amplitude = float(table.data[0, columns[0]])
-    if amplitude <= 0:
-        table.fail(f"amplitude {amplitude:.4g} V is not positive")
+    # Take the settled tank amplitude from the closed-loop transient
+    table = read(path)
+    res = table.column(find_column(table, "res"))
+    try:
+        amplitude, _ = settled_carrier(table.scale, res)
+    except MeasureError as error:
+        table.fail(str(error))
     return amplitude
 
 
 def measure(folder):
     main, _, _, _ = fine_crossing(os.path.join(folder, "noise_loop.txt"), "noise")
-    amplitude = read_amplitude(os.path.join(folder, "noise_amplitude.txt"))
+    amplitude = read_amplitude(os.path.join(folder, "noise_tran.txt"))
     freq, density, label = read_density(os.path.join(folder, "noise.txt"))
     try:
         sn = density_at(freq, density, main.frequency, main.qloaded)
@@ -71,10 +70,11 @@ def measure(folder):
     note("noise", "pn_100k_dbc is a Leeson estimate from .noise of the broken loop, "
                   "not a periodic noise analysis")
     note("noise", f"f0 {main.frequency:.9e} Hz, loaded Q {main.qloaded:.1f}, "
-                  f"amplitude {amplitude:.4g} V, density {sn:.4g} V^2/Hz")
+                  f"amplitude {amplitude:.4g} V from the closed-loop transient, density {sn:.4g} V^2/Hz")
     return {
         "pn_100k_dbc": leeson(sn, amplitude, main.frequency, main.qloaded),
         "f0_hz": main.frequency,
         "qloaded": main.qloaded,
         "sn_v2hz": sn,
+        "amplitude_v": amplitude,
     }

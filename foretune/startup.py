@@ -5,7 +5,6 @@ import os
 import numpy as np
 
 from . import note
-from .loop import fine_crossing
 from .wrdata import MeasureError, _node, find_column, find_current, read
 
 CODES = (0, 63)
@@ -137,7 +136,16 @@ def kick_amplitude(cycle_time, amplitude, valid, edge, settled):
                        "between the en edge and the 90% point")
 
 
-def measure_code(time, en, res, clk, supply, vdd, ready=None):
+def settled_carrier(time, res):
+    # Find the settled amplitude over whole cycles at the end of the record
+    start, end = float(time[0]), float(time[-1])
+    crossings = steady_cycles(time, res, end - SETTLED_SHARE * (end - start))
+    period = float(np.median(np.diff(crossings)))
+    cycle_time, amplitude, valid, _ = envelope(time, res, period)
+    return settled_amplitude(cycle_time, amplitude, start, end, valid), period
+
+
+def measure_code(time, en, res, clk, supply, vdd, ready=None, dx=None, source=None):
     start, end = float(time[0]), float(time[-1])
     duration = end - start
     edge = edge_time(time, en, 0.5 * vdd)
@@ -163,7 +171,18 @@ def measure_code(time, en, res, clk, supply, vdd, ready=None):
     window = (time >= cycle_edges[-SWING_CYCLES - 1]) & (time <= cycle_edges[-1])
     swing = float(clk[window].max() - clk[window].min())
 
+    # Find the least room across the stage-1 stack and under the mirror
+    # Both are drain-source voltages over the same cycles as the swing.
+    margins = {}
+    if dx is not None and source is not None:
+        margins = {
+            "cascode_vds": float(np.min(res[window] - dx[window])),
+            "stage1_vds": float(np.min(dx[window] - source[window])),
+            "mirror_room": float(np.min(vdd - res[window])),
+        }
+
     return {
+        **margins,
         "edge": edge,
         "rise": rise,
         "settled": settled,
@@ -175,16 +194,19 @@ def measure_code(time, en, res, clk, supply, vdd, ready=None):
     }
 
 
-def combine(code0, code63, ac0, ac63, vdd):
-    offsets = [(result["frequency"] - ac) / ac * 1e6 for result, ac in ((code0, ac0), (code63, ac63))]
-    return {
+def combine(code0, code63, vdd):
+    figures = {
         "time_ns": max(code0["rise"], code63["rise"]) * 1e9,
         "swing_pct": min(code0["swing"], code63["swing"]) / vdd * 100,
         "span_ppm": (code0["frequency"] - code63["frequency"]) / code63["frequency"] * 1e6,
         "idd_ma": max(code0["current"], code63["current"]) * 1e3,
         "kick_mv": min(code0["kick"], code63["kick"]) * 1e3,
-        "freq_offset_ppm": max(offsets, key=abs),
+        "amplitude0_v": code0["settled"],
+        "amplitude63_v": code63["settled"],
     }
+    for name in ("cascode_vds", "stage1_vds", "mirror_room"):
+        figures[f"{name}_mv"] = min(code0[name], code63[name]) * 1e3
+    return figures
 
 
 def supply_voltage():
@@ -210,8 +232,9 @@ def measure_file(path, vdd):
     if len(ready_columns) > 1:
         table.fail(f"several ready columns, header is {' '.join(table.names)}")
     ready = table.column(ready_columns[0]) if ready_columns else None
+    dx, source = (table.column(find_column(table, key)) for key in ("dx", "s1"))
     try:
-        return measure_code(table.scale, en, res, clk, supply, vdd, ready)
+        return measure_code(table.scale, en, res, clk, supply, vdd, ready, dx, source)
     except MeasureError as error:
         raise MeasureError(f"{table.label}: {error}") from None
 
@@ -219,17 +242,15 @@ def measure_file(path, vdd):
 def measure(folder):
     vdd = supply_voltage()
     results = {}
-    predictions = {}
     for code in CODES:
-        # Read the transient and its .ac prediction
+        # Read each code's transient from a cold start
         result = measure_file(os.path.join(folder, f"startup_c{code:02d}.txt"), vdd)
-        main, _, _, _ = fine_crossing(os.path.join(folder, f"startup_ac_c{code:02d}.txt"), "startup")
         results[code] = result
-        predictions[code] = main.frequency
 
         kick = f"kick ring {result['kick'] * 1e3:.3g} mV from {result['kick_time'] * 1e9:.1f} ns"
         note("startup", f"code {code}: en edge {result['edge'] * 1e9:.2f} ns, 90% after "
                         f"{result['rise'] * 1e9:.1f} ns, settled {result['settled']:.4g} V, {kick}, "
-                        f"{result['frequency']:.9e} Hz against {main.frequency:.9e} Hz from .ac")
+                        f"{result['frequency']:.9e} Hz, least cascode Vds {result['cascode_vds'] * 1e3:.0f} mV, "
+                        f"least stage-1 Vds {result['stage1_vds'] * 1e3:.0f} mV")
 
-    return combine(results[0], results[63], predictions[0], predictions[63], vdd)
+    return combine(results[0], results[63], vdd)

@@ -1,101 +1,55 @@
 * Foretune sustaining amplifier
 
-.subckt foretune_amp vdd vss ready irep res fb_in fb_out
+.subckt foretune_amp vdd vss ready res fb_in fb_out ib s1 s2
 
 * Stage 1, cascoded, drain on the resonator
-XM1_0 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 12 unit fingers at 30 uA each, the reference density so gm follows 1/R
-XM1_1 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_2 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_3 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_4 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_5 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_6 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_7 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_8 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_9 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_10 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1_11 dx g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_0 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode keeps the stage-1 output resistance off the tank
-XMC_1 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_2 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_3 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_4 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_5 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_6 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_7 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_8 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_9 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_10 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC_11 res irep dx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The current is set by the long source below s1 in the mirror, and the
+* bypass on s1 holds the mean current when the gate swings hard.
+XM1 dx g1 s1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=12.64 ps=14.22 ; 16 unit fingers at 30 uA, the reference density so gm follows 1/R
+XMC res ib dx vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=12.64 ps=14.22 ; cascode keeps the stage-1 output resistance off the tank
+XCs1 s1 vdd s1 vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=47.4 ps=50.3 ; 1 pF, bypasses s1 at fp and leaves gm a high-pass against the low-frequency crossing
 
 * DC hold of res
-* The trim sinks what i1 delivers beyond stage 1, about 80 uA, and so sets res
-* near one unit VGS. Its gate sees res through a low-pass corner near 250 MHz,
-* which keeps the servo stable and leaves it almost reactive at fp.
-XMtrim_0 res gt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two unit fingers, about 80 uA, covers 3 sigma of stage-1 mismatch
-XMtrim_1 res gt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The trim sinks what i1 delivers beyond stage 1, about 30 uA, and so sets
+* res near 0.9 V. Its gate sees res through a low-pass corner near
+* 250 MHz, which keeps the servo stable and leaves it almost reactive at fp.
+XMtrim res gt vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; long, so its drain conductance stays off the tank, and narrow, so res sits near 0.9 V with room for the carrier below
 XRt res gt vss sky130_fd_pr__res_high_po w=0.35 l=105 ; about 100 kohm, light load on the tank
 
-* Stage 2, gate on res
-* res sits at one unit VGS under the trim, so stage 2 needs no coupling network.
-XM2_0 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 unit fingers, about 500 uA with the drain high
-XM2_1 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_2 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_3 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_4 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_5 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_6 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_7 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_8 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2_9 fb_out res vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR2 vdd fb_out vss sky130_fd_pr__res_high_po w=1.41 l=3 ; about 970 ohm, load pole near 3 GHz against the stage-1 excess phase
+* Stage 2, AC-coupled from res
+XCc2 res g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF, about three times the stage-2 gate with Miller
+XRg2 g2 nb vss sky130_fd_pr__res_high_po w=0.35 l=54 ; about 50 kohm, corner near 15 MHz and 2 % of the code-63 tank
+XM2 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=18.96 ps=20.54 ; 24 unit fingers at 30 uA, stage 1 loads it with its gate
+XMC2 fb_out ib d2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=18.96 ps=20.54 ; cascode takes the Miller load off res
+XCs2 s2 vdd s2 vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=71.1 ps=74 ; 1.5 pF, scaled with the stage-2 current
+XR2 vdd fb_out vss sky130_fd_pr__res_high_po w=1.41 l=2.5 ; about 810 ohm, 0.6 V drop at 720 uA
 
-* Replica and cascode bias
-XRcn irep nb vss sky130_fd_pr__res_high_po w=0.35 l=2.1 ; about 2.5 kohm, lifts the cascode gate 0.3 V above the replica
-XMd_0 dr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four unit fingers on irep (120 uA) set the gate biases
-XMd_1 dr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd_2 dr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd_3 dr nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc_0 nb irep dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica cascode, so the replica drain sits where stage 1's does
-XMdc_1 nb irep dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc_2 nb irep dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdc_3 nb irep dr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCb_0 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 25 gates of 40 um2, about 8 pF, ground the shunt ends from 10 MHz up
-XCb_1 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_2 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_3 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_5 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_6 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_7 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_8 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_9 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_10 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_11 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_12 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_13 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_14 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_15 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_16 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_17 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_18 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_19 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_20 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_21 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_22 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_23 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCb_24 vss nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCcn_0 vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 2 pF holds the cascode gate at fp
-XCcn_1 vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCcn_2 vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCcn_3 vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCcn_4 vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCcn_5 vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Gate bias
+* nb sits one unit VGS above sr, and sr carries ib through Rb, so s1 and s2
+* land at ib*Rb. Both follow 1/R, which keeps that drop fixed.
+XMr1 nb nb sr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit finger at ib, the stage density
+XRb sr vss vss sky130_fd_pr__res_high_po w=1 l=30.8 ; 10 kohm, 0.3 V at 30 uA
+XRx ib nb vss sky130_fd_pr__res_high_po w=1 l=22.5 ; 7.3 kohm, lifts the cascode gate 0.22 V above nb
+XCb vss nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=78 ps=81 ; about 7 pF, grounds the shunt ends from 10 MHz up
+XCcn vss ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=23.4 ps=26.4 ; about 2 pF, holds the cascode gate at fp
 
 * Coupling from fb_in to stage 1
-XCc fb_in g1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 76 fF, sets the loop gain at the low-frequency crossing
-XRc g1 nb vss sky130_fd_pr__res_high_po w=1.41 l=1.2 ; about 550 ohm, high-pass corner just below fp
+XCc fb_in g1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF, sets the loop gain at the low-frequency crossing
+XRc g1 nb vss sky130_fd_pr__res_high_po w=1.41 l=1.75 ; about 800 ohm, high-pass corner near 1 GHz, the most gain that keeps the low-frequency crossing below 0.55
 
+* Amplitude regulation
+* Mq rests in weak inversion at half the Mqr diode's 2 uA, so its mean
+* current grows steeply with the carrier on its gate while its rest current
+* stays put over temperature. Px returns 50 times that current into s2,
+* which takes it from M2 out of the fixed stage-2 current until the loop
+* gain is one.
+XCq res gq sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 ; 45 fF against about 20 fF of gate and wiring, passes two thirds of the swing
+XRq gq gtap vss sky130_fd_pr__res_high_po w=0.35 l=215 ; about 200 kohm, DC bias only
+XRq1 nb gtap vss sky130_fd_pr__res_high_po w=0.35 l=232 ; about 215 kohm, 2 uA into Mqr
+XMqr gtap gtap s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.64 pd=13.16 ps=18.32 ; twice Mq, sets its rest current near 1 uA
+XMq vp gq s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 ; wide and short, so it stays in weak inversion up to 0.2 V of carrier on its gate
+XPq vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode at Px's density
+XPx s2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.3 nf=5 ad=6.96 as=8.7 pd=23.9 ps=28.9 ; 50 times Pq, 10 to 45 uA at rest, up to 650 uA into s2
 
 * Pre-charge of the bias node while ready is low
 Xpre res readyb nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lets i1 charge the bypass gates in tens of ns

@@ -2,10 +2,9 @@
 
 * Unit cell
 .subckt foretune_bank_unit top gate lift vdd vss
-XC top plate sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ 7.6 fF typical, sized for span at cap-low against the amplifier and mirror capacitance
-XS plate gate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ 252 ohm at ss 85 C 1.62 V, Ron w C 0.028 at cap-high, one shared drain for the least residue
+XC top plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF typical, sized for span at cap-low once the plate's 2 fF of drawn parasitics are counted
+XS plate gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 190 ohm at ss 85 C 1.62 V, Ron w C 0.025 at cap-high, one shared drain for the least residue
 XL vdd lift plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower on the inverted gate, off while the switch is on, lifts a released plate within a few hundred ns and then sits in weak inversion far below 2 uS
-Cplate plate vss 0.4f $ estimate, plate fringe and via stack
 .ends foretune_bank_unit
 
 * Gate driver, code AND en
@@ -33,17 +32,6 @@ XD2 code2 en gate2 lift2 vdd vss foretune_bank_driver wnb=1 wpb=2 wn=8 wp=4 nf=2
 XD3 code3 en gate3 lift3 vdd vss foretune_bank_driver wnb=2 wpb=4 wn=16 wp=8 nf=4 $ eight gates
 XD4 code4 en gate4 lift4 vdd vss foretune_bank_driver wna=1 wpa=2 wnb=4 wpb=8 wn=32 wp=16 nf=8 $ 16 gates
 XD5 code5 en gate5 lift5 vdd vss foretune_bank_driver wna=2 wpa=4 wnb=8 wpb=16 wn=64 wp=32 nf=16 $ 32 gates
-
-* Gate wiring, estimate
-Cg0 gate0 vss 2.5f $ estimate, 2 fF feed and 0.5 fF a unit
-Cg1 gate1 vss 3f $ estimate
-Cg2 gate2 vss 4f $ estimate
-Cg3 gate3 vss 6f $ estimate
-Cg4 gate4 vss 10f $ estimate
-Cg5 gate5 vss 18f $ estimate
-
-* Top plate grid, estimate
-Ctop top vss 10f $ estimate, metal4 over the 8 x 8 array
 
 * bit 0, 1 unit
 Xb0_0 top gate0 lift0 vdd vss foretune_bank_unit
@@ -121,7 +109,7 @@ Xb5_30 top gate5 lift5 vdd vss foretune_bank_unit
 Xb5_31 top gate5 lift5 vdd vss foretune_bank_unit
 
 * Dummy unit for the common-centroid array
-XCD vss vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ matches the units, tied off
-XSD vss vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.65 as=0.65 pd=5.08 ps=5.08 $ matches the switch, tied off
+XCD vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matches the units, tied off
+XSD vss vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the switch, tied off
 XLD vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the follower, tied off
 .ends foretune_bank

@@ -1,6 +1,6 @@
 * Foretune cascoded mirror
 
-.subckt foretune_mirror vdd vss en iref i1 irep
+.subckt foretune_mirror vdd vss en iref i1 ib s1 s2 vbn
 
 * Enable inversion
 Xinven en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1 $ light load on en
@@ -22,14 +22,13 @@ XCcas vc vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, grounds vc at the ca
 * Each unit is two 10 um fingers around one drain stripe, and the cascodes
 * of a branch share their stripes in a row of their own. Both keep junction
 * capacitance off x1 and i1.
-XPm1_1 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit, 18 um2 at gm/Id 9, 14 units for 420 uA, 252 um2 a branch
+XPm1_1 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit, 18 um2 at gm/Id 9, 17 units for 510 uA, 252 um2 a branch
 XPc1_1 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, L=0.22 gives the most gm*ro for its Vsg
 XPm1_2 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_2 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_3 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_3 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
-XPmr_3 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit, four fingers so the branch keeps 72 um2
-XPcr_3 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
+XPmb ib iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ ib unit, 30 uA for the gate bias chain, no cascode so it keeps 0.2 V of room at 1.62 V
 XPm1_4 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_4 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_5 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
@@ -38,12 +37,10 @@ XPm1_6 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58
 XPc1_6 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_13 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_13 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
-XPmr_1 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit
-XPcr_1 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
+XPmd xd iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ id unit, 30 uA into the stage-current diode
+XPcd vbn vc xd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ id cascode
 XPmin x0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ input unit
 XPcin iref vc x0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cascode
-XPmr_2 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit
-XPcr_2 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
 XPm1_7 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_7 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_8 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
@@ -52,14 +49,18 @@ XPm1_9 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58
 XPc1_9 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_10 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_10 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
-XPmr_4 x3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ irep unit
-XPcr_4 irep vc x3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ irep cascode
 XPm1_11 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_11 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_12 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_12 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_14 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_14 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_15 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_15 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_16 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_16 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
+XPm1_17 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
+XPc1_17 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 
 * Park while disabled
 XPpark iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
@@ -99,5 +100,52 @@ XPrc repc repc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58
 XNsc repc bst vc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Nsw copy for vc
 XNbc repc bst vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 320 uA at tt, lands vc a little low
 XPrcpark repc bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the vc replica
+
+* Stage current sources
+* Both stages copy one diode, so only their own 160 to 240 um2 sets the branch
+* mismatch. s1 and s2 sit near 0.3 V, 0.1 V above the edge of saturation.
+XNd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one source unit at id
+XNs1_0 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit, 16 give 480 uA
+XNs2_0 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit, 24 give 720 uA
+XNs1_1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_1 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_2 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_3 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_3 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_4 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_4 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_5 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_5 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_6 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_6 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_7 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_7 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_8 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_8 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_9 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_9 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_10 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_10 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_11 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_11 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_12 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_12 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_13 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_13 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_14 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_14 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs1_15 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
+XNs2_15 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_16 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_17 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_18 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_19 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_20 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_21 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_22 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNs2_23 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
+XNbpark vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
+XNbst i1 bst vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i1 charges the 3 pF of source gates during the boost
 
 .ends foretune_mirror

@@ -8,7 +8,7 @@ Xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * Input coupling and self-bias
 XCin in gate sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 76 fF, about three times the inverter's input capacitance
-XRfb gate out1 vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 50 kohm, holds the input at the switching point, corner near 30 MHz
+XRfb gate out1 vss sky130_fd_pr__res_high_po w=0.35 l=215 ; about 200 kohm, holds the input at the switching point and keeps its Miller loss off res
 
 * Self-biased inverter
 Xhead hv enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; header, wide so it adds little resistance

@@ -70,8 +70,21 @@ def test_wrap_beside_a_crossing():
     phase = np.radians(200 - 240 * (f - 1e9) / 1e9)
     crossings = loop.zero_phase_crossings(f, 2.0 * np.exp(1j * phase))
     assert len(crossings) == 1
-    assert crossings[0].frequency == pytest.approx(1e9 + 1e9 * 200 / 240, rel=1e-9)
-    assert crossings[0].gain == pytest.approx(2.0, rel=1e-9)
+    # The refinement interpolates 1/T, which is exact for a resonance and close for a phase ramp
+    assert crossings[0].frequency == pytest.approx(1e9 + 1e9 * 200 / 240, rel=1e-6)
+    assert crossings[0].gain == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("step", [0.3e6, 0.8e6])
+def test_coarse_sweep_resolves_a_resonance(step):
+    # Steps near the tank's half-bandwidth still place the crossing within 0.01 ppm
+    fp = 2.13e9
+    f = 2.118e9 + 0.37 * step + np.arange(int(24e6 / step)) * step
+    crossing, count = loop.main_crossing(f, resonance(f, fp, 4.0, 900))
+    assert count == 1
+    assert crossing.frequency == pytest.approx(fp, rel=1e-8)
+    assert crossing.gain == pytest.approx(4.0, rel=1e-6)
+    assert crossing.qloaded == pytest.approx(900, rel=1e-4)
 
 
 def test_coarse_crossing_is_refused():

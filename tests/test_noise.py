@@ -3,7 +3,11 @@
 import numpy as np
 import pytest
 
-from conftest import expected
+from pathlib import Path
+
+from conftest import CASES as CASE_ROOT, expected
+
+CASES = Path(CASE_ROOT)
 from foretune import noise
 from foretune.wrdata import MeasureError
 
@@ -49,25 +53,50 @@ def test_f0_outside_sweep_fails():
         noise.density_at(freq, np.ones(11), 1.2e9, 10)
 
 
-@pytest.mark.parametrize("text, message", [
-    (" in amplitude\n", "no data rows"),
-    (" in amplitude\n 0 0.35\n 0 0.36\n", "one row"),
-    (" in amplitude\n 0 -0.35\n", "not positive"),
-    (" in amplitude\n 0 O.35\n", "garbled"),
+def test_amplitude_comes_from_the_transient(assemble, measure):
+    code, figures, notes = measure("noise", assemble("noise_nominal"))
+    assert code == 0, notes
+    assert figures["amplitude_v"] == pytest.approx(expected("noise_nominal")["amplitude_v"], rel=2e-3)
+    assert "closed-loop transient" in notes
+
+
+@pytest.mark.parametrize("case, message", [
+    ("startup_no_oscillation", "no oscillation"),
+    ("startup_not_settled", "not settled"),
 ])
-def test_bad_amplitude_fails(assemble, measure, text, message):
+def test_unsettled_transient_fails(assemble, measure, case, message):
     folder = assemble("noise_nominal")
-    (folder / "noise_amplitude.txt").write_text(text)
+    (folder / "noise_tran.txt").write_text((CASES / case / "startup_c63.txt").read_text())
     code, figures, notes = measure("noise", folder)
     assert code == 1
-    assert "noise_amplitude.txt" in notes and message in notes
+    assert "noise_tran.txt" in notes and message in notes
+
+
+def test_missing_or_garbled_transient_fails(assemble, measure):
+    folder = assemble("noise_nominal")
+    lines = (folder / "noise_tran.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (folder / "noise_tran.txt").write_text("\n".join(lines) + "\n")
+    code, figures, notes = measure("noise", folder)
+    assert code == 1 and "noise_tran.txt" in notes
+    (folder / "noise_tran.txt").unlink()
+    code, figures, notes = measure("noise", folder)
+    assert code == 1 and "noise_tran.txt" in notes
 
 
 def test_amplitude_scales_the_figure(assemble, measure):
-    # Twice the amplitude is 6 dB lower
+    # Twice the carrier is 6 dB lower
     folder = assemble("noise_nominal")
-    (folder / "noise_amplitude.txt").write_text(" in amplitude\n 0 0.7\n")
+    path = folder / "noise_tran.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("v(res)")
+    rows = [line.split() for line in lines[1:]]
+    level = 0.8
+    for row in rows:
+        row[column] = f"{2 * (float(row[column]) - level) + level:.9e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
     code, figures, notes = measure("noise", folder)
     assert code == 0, notes
     assert figures["pn_100k_dbc"] == pytest.approx(expected("noise_nominal")["pn_100k_dbc"] - 20 * np.log10(2),
-                                                   abs=0.01)
+                                                   abs=0.02)

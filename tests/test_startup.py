@@ -19,7 +19,10 @@ def check_figures(figures, known):
     assert figures["span_ppm"] == pytest.approx(known["span_ppm"], abs=0.05)
     assert figures["idd_ma"] == pytest.approx(known["idd_ma"], rel=1e-4)
     assert figures["kick_mv"] == pytest.approx(known["kick_mv"], rel=0.01)
-    assert figures["freq_offset_ppm"] == pytest.approx(known["freq_offset_ppm"], abs=0.05)
+    for name in ("amplitude0_v", "amplitude63_v"):
+        assert figures[name] == pytest.approx(known[name], rel=2e-3), name
+    for name in ("cascode_vds_mv", "stage1_vds_mv", "mirror_room_mv"):
+        assert figures[name] == pytest.approx(known[name], abs=1.0), name
 
 
 @pytest.mark.parametrize("case", ["startup_code0_worse", "startup_code63_worse"])
@@ -34,7 +37,7 @@ def test_cases_differ_where_it_matters():
     first, second = expected("startup_code0_worse"), expected("startup_code63_worse")
     assert first["rise0_ns"] > first["rise63_ns"] + 3
     assert second["rise63_ns"] > second["rise0_ns"] + 3
-    assert first["freq_offset_ppm"] < 0 < first["span_ppm"]
+    assert first["amplitude0_v"] > first["amplitude63_v"]
 
 
 def test_rise_is_measured_from_the_en_edge(assemble, measure):
@@ -57,8 +60,8 @@ def test_columns_found_by_name_in_any_order(assemble, measure):
     folder = assemble("startup_code63_worse")
     path = folder / "startup_c00.txt"
     lines = path.read_text().splitlines()
-    order = [0, 4, 3, 2, 1]
-    names = ["TIME", "I(VVDD)", "V(XTOP.CLK)", "V(XTOP.RES)", "V(EN)"]
+    order = [0, 6, 4, 3, 5, 2, 1]
+    names = ["TIME", "V(XTOP.S1)", "I(VVDD)", "V(XTOP.CLK)", "V(XTOP.XAMP.DX)", "V(XTOP.RES)", "V(EN)"]
     rows = [" " + " ".join(names)]
     for line in lines[1:]:
         cells = line.split()
@@ -81,12 +84,15 @@ def test_no_oscillation_fails(assemble, measure):
     assert "startup_c63.txt" in notes and "no oscillation" in notes
 
 
-def test_missing_prediction_fails(assemble, measure):
+def test_missing_stack_column_fails(assemble, measure):
     folder = assemble("startup_code0_worse")
-    (folder / "startup_ac_c63.txt").unlink()
+    path = folder / "startup_c63.txt"
+    lines = path.read_text().splitlines()
+    rows = [" ".join(line.split()[:-1]) for line in lines]
+    path.write_text("\n".join(rows) + "\n")
     code, figures, notes = measure("startup", folder)
     assert code == 1
-    assert "startup_ac_c63.txt: missing" in notes
+    assert "startup_c63.txt" in notes and "no column for s1" in notes
 
 
 def test_truncated_transient_fails(assemble, measure):
@@ -119,18 +125,22 @@ def test_edge_is_the_first_rising_one():
 
 
 def test_combine_picks_the_worse_code_both_ways():
-    low = {"rise": 300e-9, "swing": 1.60, "frequency": 2.1378e9, "current": 1.5e-3, "kick": 1.0e-3}
-    high = {"rise": 200e-9, "swing": 1.70, "frequency": 2.1290e9, "current": 1.3e-3, "kick": 2.0e-3}
+    low = {"rise": 300e-9, "swing": 1.60, "frequency": 2.1378e9, "current": 1.5e-3, "kick": 1.0e-3,
+           "settled": 0.30, "cascode_vds": 0.12, "stage1_vds": 0.20, "mirror_room": 0.40}
+    high = {"rise": 200e-9, "swing": 1.70, "frequency": 2.1290e9, "current": 1.3e-3, "kick": 2.0e-3,
+            "settled": 0.25, "cascode_vds": 0.16, "stage1_vds": 0.15, "mirror_room": 0.45}
     for first, second in ((low, high), (high, low)):
-        figures = startup.combine(first, second, first["frequency"] * (1 + 20e-6),
-                                  second["frequency"] * (1 - 60e-6), 1.8)
+        figures = startup.combine(first, second, 1.8)
         assert figures["time_ns"] == pytest.approx(300)
         assert figures["swing_pct"] == pytest.approx(1.60 / 1.8 * 100)
         assert figures["idd_ma"] == pytest.approx(1.5)
         assert figures["kick_mv"] == pytest.approx(1.0)
-        assert figures["freq_offset_ppm"] == pytest.approx(60, rel=1e-3)
-    figures = startup.combine(low, high, low["frequency"], high["frequency"], 1.8)
+        assert figures["cascode_vds_mv"] == pytest.approx(120)
+        assert figures["stage1_vds_mv"] == pytest.approx(150)
+        assert figures["mirror_room_mv"] == pytest.approx(400)
+    figures = startup.combine(low, high, 1.8)
     assert figures["span_ppm"] == pytest.approx((2.1378 / 2.1290 - 1) * 1e6)
+    assert figures["amplitude0_v"] == 0.30 and figures["amplitude63_v"] == 0.25
 
 
 def test_last_cycle_cut_by_the_record_end_is_not_judged():

@@ -235,8 +235,12 @@ def startup_record(path, f, vdd, settled, kick, growth, swing, current, quiet=Fa
     # Clip the divider input once the tank is a third of the way up
     clk = vdd / 2 + swing * vdd / 2 * np.clip(3 * ring / settled * carrier, -1, 1)
     supply = -(current * on + 0.2e-3 * on * np.sin(2 * np.pi * f * time))
-    write_table(path, ["time", "v(en)", "v(res)", "v(clk)", "i(vvdd)"],
-                [time, en, res, clk, supply], [".10e", ".4e", ".9e", ".4e", ".5e"])
+
+    # Let the cascode source follow a fifth of the tank and the stage-1 source ripple a little
+    dx = 0.5 + 0.2 * (res - level)
+    source = 0.27 - 0.01 * ring / settled * np.sin(2 * np.pi * f * time)
+    write_table(path, ["time", "v(en)", "v(res)", "v(clk)", "i(vvdd)", "v(xosc.xamp.dx)", "v(xosc.s1)"],
+                [time, en, res, clk, supply, dx, source], [".10e", ".4e", ".9e", ".4e", ".5e", ".9e", ".9e"])
 
     # Work out the known answers on the same cycles
     period = 1 / f
@@ -250,16 +254,12 @@ def startup_record(path, f, vdd, settled, kick, growth, swing, current, quiet=Fa
     # Take the ring from the three cycles after the first whole one past the kick
     first = int(np.nonzero(middles - period / 2 > kick_time)[0][0])
     kick_ring = float(np.mean(envelope[first + 1:first + 4]))
+    # Take the least stack voltages over the last 50 cycles, where the envelope has settled
+    tail = time >= time[-1] - 50 * period
+    margins = {"cascode_vds": float(np.min((res - dx)[tail])), "stage1_vds": float(np.min((dx - source)[tail])),
+               "mirror_room": float(np.min(vdd - res[tail]))}
     return {"rise": rise, "swing": swing * vdd, "frequency": f, "current": current, "kick": kick_ring,
-            "edge": edge, "settled": settled_mean}
-
-
-def write_ac(path, code):
-    params = LOOP
-    frequency = main_crossing(code, params)[0]
-    f = fine_grid(frequency)
-    write_sweep(path, f, loop_gain(f, code, **params))
-    return frequency
+            "edge": edge, "settled": settled_mean, **margins}
 
 
 def make_startup_cases():
@@ -270,24 +270,26 @@ def make_startup_cases():
         folder = fresh(name)
         results = {}
         for code, case in ((0, worse if first else better), (63, better if first else worse)):
-            ac = write_ac(os.path.join(folder, f"startup_ac_c{code:02d}.txt"), code)
-            f = ac * (1 + case["offset"] * 1e-6)
+            # Pull each carrier off the small-signal crossing, as a transient does
+            f = main_crossing(code, LOOP)[0] * (1 + case["offset"] * 1e-6)
             results[code] = startup_record(os.path.join(folder, f"startup_c{code:02d}.txt"), f, vdd,
-                                           0.35 if code == 0 else 0.33, case["kick"], case["growth"],
-                                           case["swing"], case["current"])
-            results[code]["offset"] = case["offset"]
-        offsets = [results[0]["offset"], results[63]["offset"]]
-        write_expected(folder, {
+                                           0.35 if code == 0 else 0.33, case["kick"], case["growth"], case["swing"],
+                                           case["current"])
+        figures = {
             "time_ns": max(results[0]["rise"], results[63]["rise"]) * 1e9,
             "swing_pct": min(results[0]["swing"], results[63]["swing"]) / vdd * 100,
             "span_ppm": (results[0]["frequency"] - results[63]["frequency"]) / results[63]["frequency"] * 1e6,
             "idd_ma": max(results[0]["current"], results[63]["current"]) * 1e3,
             "kick_mv": min(results[0]["kick"], results[63]["kick"]) * 1e3,
-            "freq_offset_ppm": max(offsets, key=abs),
+            "amplitude0_v": results[0]["settled"],
+            "amplitude63_v": results[63]["settled"],
             "rise0_ns": results[0]["rise"] * 1e9,
             "rise63_ns": results[63]["rise"] * 1e9,
             "edge_ns": results[0]["edge"] * 1e9,
-        })
+        }
+        for margin in ("cascode_vds", "stage1_vds", "mirror_room"):
+            figures[f"{margin}_mv"] = min(results[0][margin], results[63][margin]) * 1e3
+        write_expected(folder, figures)
 
     # Code 63 still growing at the end of the record
     folder = fresh("startup_not_settled")
@@ -381,11 +383,13 @@ def noise_case(name, step, amplitude=0.35):
     power = floor + peak / (1 + ((grid - f0) / half_width) ** 2)
     write_table(os.path.join(folder, "noise.txt"), ["frequency", "onoise_spectrum"], [grid, np.sqrt(power)],
                 [".10e", ".9e"])
-    write_table(os.path.join(folder, "noise_amplitude.txt"), ["in", "amplitude"], [[0.0], [amplitude]],
-                [".8e", ".8e"])
+    record = startup_record(os.path.join(folder, "noise_tran.txt"), f0, 1.8, amplitude, 1.2e-3, 2.0e-9,
+                            0.95, 1.3e-3)
+    amplitude = record["settled"]
     sn = floor + peak
     pn = 10 * np.log10(sn / amplitude ** 2 * (1 + (f0 / (2 * qloaded * 100e3)) ** 2))
-    write_expected(folder, {"pn_100k_dbc": float(pn), "f0_hz": f0, "qloaded": qloaded, "sn_v2hz": sn})
+    write_expected(folder, {"pn_100k_dbc": float(pn), "f0_hz": f0, "qloaded": qloaded, "sn_v2hz": sn,
+                            "amplitude_v": amplitude})
 
 
 def make_noise_cases():

@@ -1,0 +1,559 @@
+# Foretune bias mirror layout
+
+# Paint in microns on the 5 nm grid
+proc um {value} {return [format %.3fum [expr {round($value * 200) / 200.0}]]}
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Queue the cuts, so that no later metal paints over them
+set cuts {}
+proc cut {layer x y wx wy} {lappend ::cuts [list $layer [expr {$x - $wx / 2}] [expr {$y - $wy / 2}] [expr {$x + $wx / 2}] [expr {$y + $wy / 2}]]}
+proc v1 {x y {wx 0.26} {wy 0.32}} {
+    foreach layer {m1 m2} {rect $layer [expr {$x - $wx / 2}] [expr {$y - $wy / 2}] [expr {$x + $wx / 2}] [expr {$y + $wy / 2}]}
+    cut via1 $x $y 0.26 0.26
+}
+proc v2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via2 $x $y 0.28 0.28
+}
+proc v3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via3 $x $y 0.32 0.32
+}
+
+# Generate each device kind once
+proc proto {key type args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type mirror_$key {*}$args
+    set ::proto($key) [instance list celldef mirror_$key]
+    select cell mirror_$key
+    delete
+    select clear
+    set ::geometry($key) [list $type $args]
+}
+
+# Place a cell by its origin
+proc put {name cell x y {orient {}}} {
+    box 0 0 0 0
+    getcell $cell {*}$orient child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Place a MOS and return its strips, gates, diffusion and gate pad row
+# The offsets are the generator's: contacts on one side move the diffusion 0.18 um (p) or 0.155 um (n)
+# the other way, and the pad row starts 0.205 um (p) or 0.16 um (n) beyond it.
+proc mos {name key x y} {
+    put $name $::proto($key) $x $y
+    lassign $::geometry($key) type args
+    set p [dict merge {nf 1 topc 1} $args]
+    set w [expr {double([dict get $p w])}]
+    set l [expr {double([dict get $p l])}]
+    set nf [dict get $p nf]
+    set pitch [expr {$l + 0.29}]
+    set pmos [string match p* $type]
+    set shift [expr {$pmos ? 0.18 : 0.155}]
+    set gap [expr {$pmos ? 0.205 : 0.16}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$x + ($i - $nf / 2.0) * $pitch}]}
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {lappend gates [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}]}
+    if {[dict get $p topc]} {
+        set d1 [expr {$y - $w / 2 - $shift}]
+        set d2 [expr {$y + $w / 2 - $shift}]
+        set pad_near [expr {$d2 + $gap}]
+        set side 1
+    } else {
+        set d1 [expr {$y - $w / 2 + $shift}]
+        set d2 [expr {$y + $w / 2 + $shift}]
+        set pad_near [expr {$d1 - $gap}]
+        set side -1
+    }
+    set half [expr {max($l / 2 - 0.02, 0.145)}]
+    return [dict create strips $strips gates $gates d1 $d1 d2 $d2 near $pad_near side $side half $half]
+}
+
+# Join the gate pads
+proc bar {dev} {
+    dict with dev {}
+    set far [expr {$near + $side * 0.23}]
+    rect m1 [expr {[lindex $gates 0] - $half}] $near [expr {[lindex $gates end] + $half}] $far
+}
+
+# Take the gate pads up a via
+proc gate_via {dev x} {
+    dict with dev {}
+    set far [expr {$near + $side * 0.32}]
+    set left [expr {min($x - 0.13, [lindex $gates 0] - $half)}]
+    set right [expr {max($x + 0.13, [lindex $gates end] + $half)}]
+    rect m1 $left $near $right [expr {$near + $side * 0.23}]
+    v1 $x [expr {($near + $far) / 2}]
+    return [expr {($near + $far) / 2}]
+}
+
+# Tie a drain to the gate pads
+proc diode {dev x} {
+    dict with dev {}
+    set edge [expr {$side > 0 ? $d2 : $d1}]
+    rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $near
+}
+
+# Run a source to its rail
+proc to_rail {dev x edge} {
+    dict with dev {}
+    set from [expr {abs($edge - $d1) < abs($edge - $d2) ? $d1 : $d2}]
+    rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $edge
+}
+
+# Put a via on a strip
+proc strip_via {dev x} {
+    dict with dev {}
+    set mid [expr {($d1 + $d2) / 2}]
+    set y [expr {$side > 0 ? max($d2 - 0.3, $mid) : min($d1 + 0.3, $mid)}]
+    v1 $x $y
+    return $y
+}
+
+# Run a stub to a channel track
+# A stub that would touch another net's stub stops the build, because the channel is packed by hand.
+set stubs {}
+proc drop {net x y} {
+    set top $::track($net)
+    set low [expr {min($y, $top) - 0.2}]
+    set high [expr {max($y, $top) + 0.2}]
+    foreach stub $::stubs {
+        lassign $stub other ox olow ohigh
+        if {$other ne $net && abs($ox - $x) < 0.39 && $low < $ohigh && $olow < $high} {
+            error "the $net stub at x = $x crosses the $other stub at x = $ox"
+        }
+    }
+    lappend ::stubs [list $net $x $low $high]
+    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $top
+    v2 $x $top
+    lappend ::taps($net) $x
+}
+
+# Draw a tapped rail
+proc rail {kind x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 + 0.02}] [expr {$y - 0.4}] [expr {$x2 - 0.02}] [expr {$y + 0.4}]
+    }
+    rect [expr {$kind eq "n" ? "nsd" : "psd"}] [expr {$x1 + 0.2}] [expr {$y - 0.205}] [expr {$x2 - 0.2}] [expr {$y + 0.205}]
+    rect li [expr {$x1 + 0.24}] [expr {$y - 0.085}] [expr {$x2 - 0.24}] [expr {$y + 0.085}]
+    lappend ::cuts [list [expr {$kind eq "n" ? "nsc" : "psc"}] [expr {$x1 + 0.32}] [expr {$y - 0.085}] [expr {$x2 - 0.32}] [expr {$y + 0.085}]]
+    lappend ::cuts [list mcon [expr {$x1 + 0.4}] [expr {$y - 0.085}] [expr {$x2 - 0.4}] [expr {$y + 0.085}]]
+}
+
+# Take a cell pin up to metal2
+proc cell_pin {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    cut mcon $x $y 0.17 0.17
+    v1 $x $y
+}
+
+# Label a port
+proc pin {name index layer x y} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name FreeSans 0 0 0 0 c $layer
+    port make $index
+}
+
+# Build in build/layout and fail loudly
+# Other blocks share the folder, so only this block's own top files are removed.
+if {[catch {
+    file mkdir build/layout
+    cd build/layout
+    file delete -force foretune_mirror.mag foretune_mirror.gds
+    drc off
+    snap internal
+    load foretune_mirror -silent
+    puts "foretune_mirror: drawing into [pwd]"
+
+    # Generate the devices
+    proto unit_p pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 1 botc 0
+    proto unit_p_dummy pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
+    proto cascode pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 0 botc 1
+    proto cascode_dummy pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 1 botc 0
+    proto unit_n nfet_01v8 w 5 l 1 nf 2 guard 0 topc 1 botc 0
+    proto unit_n_dummy nfet_01v8 w 5 l 1 nf 2 guard 0 topc 0 botc 1
+    proto half_p pfet_01v8 w 5 l 0.9 nf 2 guard 0 topc 0 botc 1
+    proto vc_diode pfet_01v8 w 1.25 l 0.9 nf 2 guard 0 topc 0 botc 1
+    proto park_p pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+    proto replica pfet_01v8 w 16 l 0.9 nf 16 guard 0 topc 0 botc 1
+    proto replica_vc pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
+    proto park_n nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
+    proto sink_rep nfet_01v8 w 4 l 1 nf 1 guard 0 topc 1 botc 0
+    proto sink_repc nfet_01v8 w 3 l 1 nf 1 guard 0 topc 1 botc 0
+    proto switch nfet_01v8 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
+    proto boost nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0
+    proto cap_vc cap_mim_m3_1 w 24 l 24 wmin 24 lmin 24
+    proto cap_td cap_mim_m3_1 w 12 l 12 wmin 12 lmin 12
+    proto res_td res_high_po_0p35 w 0.35 l 60
+
+    # Set the floorplan
+    set x0 2.0
+    set pitch 3.4
+    set y_unit 13.0
+    set y_cascode 25.0
+    set rail_n -3.6
+    set rail_unit [expr {$y_unit - 6.2}]
+    set rail_cascode [expr {$y_cascode + 5.4}]
+    set tracks {i1 vbn iref vc nk en enb enk td tdb bstb bst rep repc vdd}
+    foreach net $tracks {set track($net) [expr {31.4 + 0.8 * [lsearch $tracks $net]}]}
+    set track(x1) 19.2
+    set track(ib) 20.0
+    set track(s1) 3.65
+    set track(s2) 4.45
+    proc col {c} {expr {$::x0 + $::pitch * $c}}
+
+    # Order the PMOS units
+    set units [list dummy {*}[lrepeat 8 i1] id in ib {*}[lrepeat 9 i1] dummy]
+
+    # Draw the PMOS units
+    # Dummies sit 0.36 um low, which lines their diffusion up with the units'
+    # although their gate pads are on the other side.
+    puts "foretune_mirror: drawing 20 PMOS units and their cascodes"
+    set count 0
+    for {set c 0} {$c < [llength $units]} {incr c} {
+        set kind [lindex $units $c]
+        set x [col $c]
+        if {$kind eq "dummy"} {
+            mos mirror_dummy_unit$c unit_p_dummy $x [expr {$y_unit - 0.36}]
+            rect m1 [expr {$x - 1.305}] [expr {$rail_unit + 0.4}] [expr {$x + 1.305}] [expr {$y_unit - 4.9}]
+        } else {
+            set name [dict get {i1 XPm1_ id XPmd in XPmin ib XPmb} $kind]
+            if {$kind eq "i1"} {append name [incr count]}
+            set unit [mos $name unit_p $x $y_unit]
+            foreach strip [dict get $unit strips] role {source drain source} {
+                if {$role eq "source"} {to_rail $unit $strip [expr {$rail_unit + 0.4}]}
+            }
+            set y [strip_via $unit $x]
+        }
+
+        # Fill the ends and the ib site with dummy cascodes
+        if {$kind in {dummy ib}} {
+            mos mirror_dummy_cascode$c cascode_dummy [expr {$x + 0.255}] [expr {$y_cascode + 0.36}]
+            rect m1 [expr {$x + 0.255 - 0.37}] [expr {$y_cascode + 4.0}] [expr {$x + 0.255 + 0.37}] [expr {$rail_cascode - 0.4}]
+            if {$kind eq "ib"} {
+                rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track(ib)
+                v2 $x $track(ib)
+            }
+            continue
+        }
+
+        # Stack the cascode on the unit
+        set name [dict get {i1 XPc1_ id XPcd in XPcin} $kind]
+        if {$kind eq "i1"} {append name $count}
+        set cascode [mos $name cascode [expr {$x + 0.255}] $y_cascode]
+        set source [strip_via $cascode $x]
+        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $source
+        if {$kind eq "i1"} {v2 $x $track(x1)}
+        set out [dict get {i1 i1 id vbn in iref} $kind]
+        set drain [expr {$x + 0.51}]
+        set y_out [expr {[dict get $cascode d2] - 0.3}]
+        v1 $drain $y_out
+        rect m2 [expr {$drain - 0.13}] $y_out [expr {$drain + 0.13}] $track($out)
+        v2 $drain $track($out)
+        lappend taps($out) $drain
+    }
+    set last [expr {[llength $units] - 1}]
+
+    # Join the unit and cascode gates
+    set pad_unit [expr {$y_unit + 4.82 + 0.205}]
+    rect m1 -1.7 $pad_unit [expr {[col [expr {$last - 1}]] + 1.025}] [expr {$pad_unit + 0.375}]
+    set pad_cascode [expr {$y_cascode - 3.82 - 0.205}]
+    rect m1 [expr {[col 1] + 0.1}] [expr {$pad_cascode - 0.375}] 77.2 $pad_cascode
+
+    # Draw the PMOS well and rails
+    rect nwell [expr {[col 0] - 2.6}] [expr {$rail_unit - 0.6}] [expr {[col $last] + 2.8}] [expr {$rail_cascode + 0.6}]
+    rail n [expr {[col 0] - 2.4}] [expr {[col $last] + 2.6}] $rail_unit
+    rail n [expr {[col 0] - 2.4}] [expr {[col $last] + 2.6}] $rail_cascode
+    rect m1 [expr {[col $last] + 2.6}] [expr {$rail_cascode - 0.4}] 78.3 [expr {$rail_cascode + 0.4}]
+
+    # Run x1 and ib between the rows
+    rect m3 [expr {[col 1] - 0.25}] [expr {$track(x1) - 0.25}] [expr {[col [expr {$last - 1}]] + 0.25}] [expr {$track(x1) + 0.25}]
+    rect m3 [expr {[col 11] - 0.25}] [expr {$track(ib) - 0.25}] 79.5 [expr {$track(ib) + 0.25}]
+
+    # Strap the PMOS rails to vdd
+    set strap [expr {[col $last] + 1.9}]
+    rect m2 [expr {$strap - 0.2}] $rail_unit [expr {$strap + 0.2}] $rail_cascode
+    v1 $strap $rail_unit 0.4 0.4
+    v1 $strap $rail_cascode 0.4 0.4
+    v1 78.0 $rail_cascode 0.32 0.32
+    drop vdd 78.0 $rail_cascode
+
+    # Take iref and vc to their tracks
+    v1 -1.5 [expr {$pad_unit + 0.19}]
+    rect m2 -1.6 [expr {$pad_unit + 0.19}] -1.4 $track(iref)
+    v2 -1.5 $track(iref)
+    lappend taps(iref) -1.7
+    v1 77.0 [expr {$pad_cascode - 0.19}]
+    drop vc 77.0 [expr {$pad_cascode - 0.19}]
+
+    # Order the NMOS sources
+    # The diode is in the middle, and 2 stage-1 then 3 stage-2 units repeat outwards on both sides.
+    set side {}
+    for {set k 0} {$k < 4} {incr k} {lappend side s1 s1 s2 s2 s2}
+    set sources [list dummy {*}[lreverse $side] diode {*}$side dummy]
+
+    # Draw the NMOS sources
+    puts "foretune_mirror: drawing 41 NMOS source units"
+    array set counts {s1 0 s2 0}
+    for {set c 0} {$c < [llength $sources]} {incr c} {
+        set kind [lindex $sources $c]
+        set x [col $c]
+        if {$kind eq "dummy"} {
+            mos mirror_dummy_source$c unit_n_dummy $x -0.31
+            rect m1 [expr {$x - 1.405}] [expr {$rail_n + 0.4}] [expr {$x + 1.405}] -2.3
+            continue
+        }
+        if {$kind eq "diode"} {
+            set unit [mos XNd unit_n $x 0]
+            diode $unit $x
+        } else {
+            set unit [mos XN${kind}_$counts($kind) unit_n $x 0]
+            incr counts($kind)
+            set y [strip_via $unit $x]
+            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track($kind)
+            v2 $x $track($kind)
+        }
+        foreach strip [dict get $unit strips] role {source drain source} {
+            if {$role eq "source"} {to_rail $unit $strip [expr {$rail_n + 0.4}]}
+        }
+    }
+    set last_n [expr {[llength $sources] - 1}]
+
+    # Join the gates, run s1 and s2
+    rect m1 -3.2 2.505 [expr {[col [expr {$last_n - 1}]] + 1.125}] 2.9
+    foreach net {s1 s2} {
+        rect m3 -0.5 [expr {$track($net) - 0.25}] [expr {[col [expr {$last_n - 1}]] + 0.25}] [expr {$track($net) + 0.25}]
+    }
+    rail p -0.5 147.8 $rail_n
+
+    # Bring vbn down to the source gates
+    v3 -3.0 $track(vbn)
+    lappend taps(vbn) -3.2
+    rect m4 -3.25 2.7 -2.75 $track(vbn)
+    v3 -3.0 2.7
+    v2 -3.0 2.7
+    rect m3 -3.25 2.45 -2.75 2.95
+    v1 -3.0 2.7 0.32 0.32
+
+    # Draw the bias and boost NMOS
+    puts "foretune_mirror: drawing the bias, park and boost devices"
+    set rail_misc 22.0
+    set foot [expr {$rail_misc + 1.0}]
+    proc n_at {name key x} {
+        lassign $::geometry($key) type args
+        mos $name $key $x [expr {$::foot + [dict get $args w] / 2.0 + 0.155}]
+    }
+    set edge [expr {$rail_misc + 0.4}]
+
+    # Draw Nk and Ns
+    set dev [n_at XNk unit_n 85.5]
+    foreach strip [dict get $dev strips] role {source drain source} {
+        if {$role eq "source"} {to_rail $dev $strip $edge}
+    }
+    diode $dev 85.5
+    bar $dev
+    drop nk 85.5 [gate_via $dev 85.5]
+    set dev [n_at XNs unit_n 89.5]
+    foreach strip [dict get $dev strips] role {source drain source} {
+        if {$role eq "source"} {to_rail $dev $strip $edge}
+    }
+    drop vc 89.5 [strip_via $dev 89.5]
+    bar $dev
+    drop nk 88.85 [gate_via $dev 88.85]
+
+    # Draw the park and sink devices
+    foreach {name key x drain gate} {
+        XNkpark park_n 92.5 nk enb
+        XNbpark park_n 94.5 vbn enb
+        XNbs sink_rep 97.0 rep bst
+        XNbc sink_repc 99.5 repc bst
+    } {
+        set dev [n_at $name $key $x]
+        lassign [dict get $dev strips] source_x drain_x
+        to_rail $dev $source_x $edge
+        drop $drain $drain_x [strip_via $dev $drain_x]
+        set gate_x [expr {$key eq "park_n" ? $x - 0.5 : $x - 0.3}]
+        drop $gate $gate_x [gate_via $dev $gate_x]
+    }
+
+    # Draw the boost switches
+    foreach {name key x left right} {
+        XNsw switch 102.0 iref rep
+        XNsc switch 104.0 vc repc
+        XNbst boost 106.0 vbn i1
+    } {
+        set dev [n_at $name $key $x]
+        lassign [dict get $dev strips] left_x right_x
+        drop $left $left_x [strip_via $dev $left_x]
+        drop $right $right_x [strip_via $dev $right_x]
+        drop bst [expr {$x + 0.75}] [gate_via $dev [expr {$x + 0.75}]]
+    }
+    rail p 83.0 108.6 $rail_misc
+    rect m1 108.6 [expr {$rail_misc - 0.24}] 147.8 [expr {$rail_misc + 0.24}]
+
+    # Place the standard cells
+    set x 109.0
+    foreach {name cell pins} {
+        mirror_tap_left tapvpwrvgnd_1 {}
+        Xinven inv_1 {en 0.485 1.2 enb 0.935 1.2}
+        Xbufen inv_1 {enb 0.485 1.2 enk 0.935 1.2}
+        Xtdi inv_1 {td 0.485 1.2 tdb 0.935 1.2}
+        Xbsn nand2_1 {tdb 0.26 1.2 bstb 0.7 1.9 en 1.105 1.2}
+        Xbsi inv_2 {bstb 0.27 1.2 bst 0.73 1.2}
+        mirror_tap_right tapvpwrvgnd_1 {}
+    } {
+        put $name sky130_fd_sc_hd__$cell $x $rail_misc
+        foreach {net px py} $pins {
+            cell_pin [expr {$x + $px}] [expr {$rail_misc + $py}]
+            drop $net [expr {$x + $px}] [expr {$rail_misc + $py}]
+        }
+        set x [expr {$x + ($cell eq "tapvpwrvgnd_1" ? 0.46 : 1.38)}]
+    }
+
+    # Feed the cells' supply
+    set top [expr {$rail_misc + 2.72}]
+    rect m1 $x [expr {$top - 0.24}] [expr {$x + 1.1}] [expr {$top + 0.24}]
+    v1 [expr {$x + 0.8}] $top 0.32 0.32
+    drop vdd [expr {$x + 0.8}] $top
+
+    # Draw the bias and boost PMOS
+    set rail_top 61.2
+    set head [expr {$rail_top - 1.2}]
+    set edge [expr {$rail_top - 0.4}]
+    proc p_at {name key x} {
+        lassign $::geometry($key) type args
+        mos $name $key $x [expr {$::head - [dict get $args w] / 2.0 - 0.18}]
+    }
+
+    # Draw the replica diodes
+    foreach {name key x net} {XPr replica 95.0 rep XPrc replica_vc 107.5 repc} {
+        set dev [p_at $name $key $x]
+        set role source
+        foreach strip [dict get $dev strips] {
+            if {$role eq "source"} {to_rail $dev $strip $edge} else {diode $dev $strip}
+            set role [expr {$role eq "source" ? "drain" : "source"}]
+        }
+        bar $dev
+        set via_x [expr {$key eq "replica" ? $x + 1.19 : $x}]
+        drop $net $via_x [gate_via $dev $via_x]
+    }
+
+    # Draw Pk and Pv
+    set dev [p_at XPk half_p 120.5]
+    foreach strip [dict get $dev strips] role {source drain source} {
+        if {$role eq "source"} {to_rail $dev $strip $edge}
+    }
+    drop nk 120.5 [strip_via $dev 120.5]
+    bar $dev
+    drop iref 119.9 [gate_via $dev 119.9]
+    set dev [p_at XPv vc_diode 124.5]
+    foreach strip [dict get $dev strips] role {source drain source} {
+        if {$role eq "source"} {to_rail $dev $strip $edge}
+    }
+    diode $dev 124.5
+    bar $dev
+    drop vc 124.5 [gate_via $dev 124.5]
+
+    # Draw the park devices
+    foreach {name x drain gate} {
+        XPrpark 110.0 rep bst
+        XPrcpark 112.0 repc bst
+        XPpark 127.5 iref en
+        XPvpark 129.5 vc en
+    } {
+        set dev [p_at $name park_p $x]
+        lassign [dict get $dev strips] source_x drain_x
+        to_rail $dev $source_x $edge
+        drop $drain $drain_x [strip_via $dev $drain_x]
+        drop $gate [expr {$x - 0.5}] [gate_via $dev [expr {$x - 0.5}]]
+    }
+
+    # Draw the PMOS well and rail
+    # Taps run down both sides of the replica, whose far end is otherwise more than 15 um from one (LU.3).
+    rect nwell 84.0 43.2 131.8 [expr {$rail_top + 0.6}]
+    foreach x {84.6 105.3} {
+        rect nsd [expr {$x - 0.2}] 43.8 [expr {$x + 0.2}] $rail_top
+        rect li [expr {$x - 0.085}] 43.9 [expr {$x + 0.085}] $rail_top
+        lappend cuts [list nsc [expr {$x - 0.085}] 44.0 [expr {$x + 0.085}] [expr {$rail_top - 0.3}]]
+    }
+    rail n 84.0 131.8 $rail_top
+    v1 131.0 $rail_top 0.32 0.32
+    drop vdd 131.0 $rail_top
+
+    # Place the vc capacitor
+    # The generator centres the plate on the origin and the cap layer 0.73 um left of it, and its abutment
+    # box leaves out the plate's right rim. A via2 must stay 0.1 um from the cap layer (capm.8).
+    puts "foretune_mirror: placing the capacitors and the pulse resistor"
+    set cap_x 61.0
+    set cap_y 57.2
+    put XCcas $proto(cap_vc) $cap_x $cap_y
+    set plate_x [expr {$cap_x - 0.73}]
+    v3 $plate_x $track(vc)
+    lappend taps(vc) $plate_x
+    rect m4 [expr {$plate_x - 0.5}] $track(vc) [expr {$plate_x + 0.5}] [expr {$cap_y - 11.0}]
+    set tie [expr {$plate_x + 12.0 + 0.5}]
+    rect m1 [expr {$tie - 0.2}] [expr {$rail_top - 0.4}] 84.0 [expr {$rail_top + 0.4}]
+    v1 $tie $rail_top 0.32 0.32
+    v2 $tie $rail_top
+
+    # Place the pulse capacitor
+    set cap_x 138.93
+    set cap_y 14.2
+    put XCd $proto(cap_td) $cap_x $cap_y
+    set plate_x [expr {$cap_x - 0.73}]
+    v3 $plate_x $track(td)
+    lappend taps(td) $plate_x
+    rect m4 [expr {$plate_x - 0.5}] [expr {$cap_y + 5.0}] [expr {$plate_x + 0.5}] $track(td)
+    rect m3 [expr {$cap_x + 6.93}] [expr {$cap_y - 0.4}] 147.8 [expr {$cap_y + 0.4}]
+    rect m2 147.2 $rail_n 147.8 $rail_misc
+    v1 147.5 $rail_n 0.4 0.4
+    v1 147.5 $rail_misc 0.4 0.4
+    v2 147.5 $cap_y
+
+    # Lay the pulse resistor
+    put XRd $proto(res_td) 113.0 64.5 90
+    v1 82.0 64.5 0.32 0.26
+    drop enk 82.0 64.5
+    v1 144.0 64.5 0.32 0.26
+    drop td 144.0 64.5
+
+    # Draw the channel tracks
+    foreach net $tracks {
+        set ends [lsort -real $taps($net)]
+        rect m3 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $ends end] + 0.25}] [expr {$track($net) + 0.25}]
+    }
+
+    # Cut the queued contacts
+    foreach item $cuts {rect {*}$item}
+
+    # Label the ports in order
+    pin vdd 1 metal1 0.5 $rail_unit
+    pin vss 2 metal1 0.5 $rail_n
+    pin en 3 metal3 [expr {[lindex [lsort -real $taps(en)] 0]}] $track(en)
+    pin iref 4 metal3 -1.2 $track(iref)
+    pin i1 5 metal3 [expr {[lindex [lsort -real $taps(i1)] 0]}] $track(i1)
+    pin ib 6 metal3 79.2 $track(ib)
+    pin s1 7 metal3 -0.2 $track(s1)
+    pin s2 8 metal3 -0.2 $track(s2)
+    pin vbn 9 metal3 -2.6 $track(vbn)
+
+    # Save the cells and a GDS copy
+    select top cell
+    save foretune_mirror
+    writeall force foretune_mirror {*}[lmap key [array names proto] {set proto($key)}]
+    gds write foretune_mirror.gds
+    puts "foretune_mirror: wrote [pwd]/foretune_mirror.mag"
+} message]} {
+    puts stderr "foretune_mirror: $message"
+    exit 1
+}
+quit -noprompt
