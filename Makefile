@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout signoff plots gain-chain clean
+.PHONY: run test pytest layout signoff extracted plots gain-chain clean
 
 # Simulate the schematic at typical and plot frequency against code and start-up
 run:
@@ -33,6 +33,10 @@ signoff: layout
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Every locked row on the extracted core, outside CI (several CPU-hours)
+extracted: layout
+	signoff run signoff/extracted/foretune_extracted.toml
 
 # Refresh the committed plots from a finished make run
 plots:

@@ -34,14 +34,13 @@ Xdiv clk vdd 0 div_input
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 
 * Replica that loads fb_out as the closed loop does
+* Its res is held at AC ground: the stage-1 cascode keeps res off fb_in, and a
+* replica with its own resonator and bank moved the crossing by 2 to 4 ppm at
+* tt and ss, 85 C, at twice the simulation time.
 Xbias_r vdd 0 en iref_r ready_r foretune_bias
 Xmirror_r vdd 0 en iref_r res_r ib_r s1_r s2_r vbn_r foretune_mirror
 Xamp_r vdd 0 ready_r res_r fb_out fb_out_r ib_r s1_r s2_r foretune_amp
-Xbank_r vdd 0 en res_r code0 code1 code2 code3 code4 code5 foretune_bank
-Xbaw_r res_r 0 baw_resonator
-Xpad_r res_r 0 pad_load
-Xsq_r vdd 0 en res_r clk_r foretune_squarer
-Xdiv_r clk_r vdd 0 div_input
+Cres_r res_r 0 1n
 Cfb_r fb_out_r 0 10f $ the replica's own join
 
 * Injection into the opened input
@@ -67,6 +66,50 @@ if $sampled > 0.5
   echo wide sweep left out in this mismatch sample > loop_fine_only.txt
 end
 
+* Place the samples' sweeps from the two end codes
+* Each sample finds fp at codes 0 and 63 in 2 MHz steps, where 1/T turns
+* real, then predicts every code from Ct/Cm = 1/((fp/fs)^2 - 1), which is
+* linear in the code for equal units. Each code then needs one short sweep
+* of 0.5 MHz steps, since every ac also solves a fresh operating point.
+let fs = 2.1e9
+let ends = vector(2)
+let ends[0] = 2.128e9
+let ends[1] = 2.128e9
+if $sampled > 0.5
+  let end = 0
+  while end < 2
+    foreach pin vc0 vc1 vc2 vc3 vc4 vc5
+      if end > 0
+        alter $pin dc = $high
+      else
+        alter $pin dc = 0
+      end
+    end
+    ac lin 12 2.117e9 2.139e9
+    let y = v(fb_in) / v(fb_out)
+    let k = 0
+    let found = -1
+    while k < 11
+      if (found lt 0) and (real(y[k]) gt 0) and (imag(y[k]) * imag(y[k+1]) le 0)
+        let found = k
+      end
+      let k = k + 1
+    end
+    if found lt 0
+      echo "error: end code $&const.end has no crossing from 2.117 to 2.139 GHz" > loop_error_end{$&const.end}.txt
+    else
+      let share = imag(y[found]) / (imag(y[found]) - imag(y[found+1]))
+      let const.ends[const.end] = real(frequency[found]) + share * 2e6
+    end
+    destroy
+    setplot const
+    let end = end + 1
+  end
+end
+setplot const
+let ratio0 = 1 / ((ends[0] / fs)^2 - 1)
+let ratio63 = 1 / ((ends[1] / fs)^2 - 1)
+
 let code = 0
 while code < 64
 
@@ -87,12 +130,18 @@ while code < 64
   end
 
   * Sweep near fp and wide
-  * Samples at tt sweep only around fp, in 1 MHz steps. The corner runs step
-  * 0.5 MHz from below the series resonance, where the phase turns fastest.
+  * The corner runs step 0.7 MHz from below the series resonance, where the
+  * phase turns fastest. Samples sweep 0.5 MHz steps around the prediction.
   if $sampled > 0.5
-    ac lin 31 2.116e9 2.146e9
+    let ratio = const.ratio0 + const.code * (const.ratio63 - const.ratio0) / 63
+    let centre = const.fs * sqrt(1 + 1 / ratio)
+    let sweep_from = centre - 1.5e6
+    let sweep_to = centre + 1.5e6
+    set sweep_from = $&sweep_from
+    set sweep_to = $&sweep_to
+    ac lin 7 $sweep_from $sweep_to
   else
-    ac lin 111 2.095e9 2.15e9
+    ac lin 79 2.095e9 2.1496e9
   end
   let t = v(fb_out) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t
@@ -102,6 +151,7 @@ while code < 64
     wrdata loop_wide_{$tag}.txt t
   end
   destroy all
+  setplot const
 
   let code = code + 1
 end

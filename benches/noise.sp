@@ -35,8 +35,17 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the closed loop to its settled amplitude
+* The record is longer at 1.62 V, where code 63 settles last.
+op
+let supply = v(vdd)
+if supply < 1.7
+  set record = 650n
+else
+  set record = 450n
+end
+destroy all
 save v(en) v(res) v(clk) i(vdd)
-tran 20p 500n 0 20p
+tran 25p $record 0 25p
 wrdata noise_tran.txt v(en) v(res) v(clk) i(vdd)
 destroy all
 

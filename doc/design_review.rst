@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification, the plan and the locked limits. A second review of the plan added three
-cases (R1 to R3). Each finding below gives its severity, the fix now in the design, and
-the run or test that covers it. Where a covering run is not built yet, it is listed in
-``signoff/pending``.
+cases (R1 to R3). The first circuit as built was then read against the specification and
+the plan (B1 to B7), and the reworked amplifier and bias were given to a fresh reviewer
+with only the specification, the plan, the earlier findings and the new netlists, who
+reported four faults (N1 to N4). Each finding below gives its severity, the fix now in the design, and the run or test
+that covers it. Where a covering run is not built yet, it is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -44,11 +46,15 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
    * - DR5
      - The loop bench's break does not see the closed loop's load.
      - medium
-     - ``fb_out`` is loaded by the squarer and by a replica amplifier whose ``res`` carries its own
-       resonator and bank at the same code.
-     - loop bench; its crossing was compared once with the closed loop's, found by voltage and
-       current injection at the join in the start-up deck: 0.09 ppm apart at code 0 and
-       0.38 ppm at code 63 (tt, 0 C, schematic)
+     - ``fb_out`` is loaded by a replica amplifier with its own bias and mirror, and by the
+       join's 10 fF estimate. The replica's ``res`` is held at AC ground: the stage-1 cascode
+       keeps ``res`` off ``fb_in``, and a replica that carried its own resonator and bank at the
+       same code moved the crossing by 2 to 4 ppm and the gain by 0.2 % at tt and ss, 85 C
+       (schematic), at twice the simulation time.
+     - loop bench. Its crossing was compared once with the closed loop's, by voltage and
+       current injection at the join in the first circuit's start-up deck: 0.09 ppm apart at
+       code 0 and 0.38 ppm at code 63 (tt, 0 C, schematic). The join is now inside
+       ``foretune_osc`` (B5), so that comparison was not repeated on the present circuit
    * - DR6
      - The divider figure passes a wrong XOR phase and a dead clock.
      - medium
@@ -67,12 +73,14 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
    * - DR9
      - The gm spread nearly fills the 25 % window.
      - low
-     - Sustaining devices are copies of the reference's unit finger at its current density.
-     - gm bench, goals gm_low_ratio and gm_high_ratio at 0 and 85 C
+     - Sustaining devices are copies of the reference's unit finger at its current density,
+       and their current comes from long sources copied from one diode.
+     - gm bench (stage-1 gm at 2.1 GHz), goals gm_low_ratio and gm_high_ratio at 0 and 85 C
    * - DR10
      - The start-up bench needs both codes in one run.
      - low
-     - One deck holds both codes at 0.8 us each, and faults aim at the short benches.
+     - One deck holds both codes at 0.5 us each in 20 ps steps, and faults aim at the short
+       benches.
      - CI time printed by ``.ci/run``
    * - R1
      - An off leaker cannot lift a plate that was just switched off, so a step from code 32 to 31
@@ -94,6 +102,92 @@ the run or test that covers it. Where a covering run is not built yet, it is lis
      - Each code starts in its own transient from an operating point with ``en`` low and an empty
        resonator.
      - startup bench
+   * - B1
+     - Stage 2 copied the trim device's small difference current, so the lowest loop gain over
+       30 mismatch samples at tt ranged from 2.33 to 3.95.
+     - high
+     - Each stage's gm device sits on its own long source in the mirror (16 and 24 units of
+       W = 10, L = 1 um, 160 and 240 um2), all copied from one diode. Stage 2 is AC-coupled from
+       ``res`` and its current no longer depends on the trim.
+     - mirror bench (bias_mismatch), loop bench over 30 samples (project row
+       loop_gain_samples)
+   * - B2
+     - bias_mismatch compared two PMOS outputs, not the currents that set the stages.
+     - high
+     - The mirror bench holds ``s1`` and ``s2`` at their working voltage and compares the stage-1
+       and stage-2 source currents, each over its unit count.
+     - mirror bench (bias_mismatch), and the mirror's own configuration on the extracted mirror
+       (stage_mismatch)
+   * - B3
+     - In oscillation the mean of ``res`` fell and the stage-1 cascode left saturation, so the
+       stack set the amplitude.
+     - medium
+     - The bypass on ``s1`` holds stage 1's mean current, an amplitude regulator steers stage-2
+       current away from M2 until the loop gain is one, and ``res`` rests at 0.9 V. The start-up
+       bench prints the settled amplitude at codes 0 and 63 and the least drain-source
+       voltage of the cascode and of M1, and the room left under the mirror.
+     - startup bench (amplitude0_v, amplitude63_v, cascode_vds_mv, stage1_vds_mv,
+       mirror_room_mv)
+   * - B4
+     - The noise estimate used a typed amplitude, 3 dB optimistic at code 63.
+     - medium
+     - The noise bench runs the closed loop at code 63 from ``en`` to its settled amplitude,
+       then opens it for .ac and .noise, and takes the amplitude from its own transient.
+     - noise bench (amplitude_v, phase_noise)
+   * - B5
+     - The loop was joined outside the IP.
+     - medium
+     - ``foretune_osc`` joins ``fb_out`` to ``fb_in`` with a 10 fF wire estimate; benches that break
+       the loop place the blocks themselves with the same estimate.
+     - startup bench, which runs ``foretune_osc`` as delivered
+   * - B6
+     - Loop gain 2.23 at ss, 85 C, code 63, and the low-frequency crossing left no room.
+     - high
+     - Both stages' source bypasses act as high-passes below fp, which lowered the
+       low-frequency crossing; that room went into more stage-2 current, a cascoded stage 2, a
+       long trim device and an 800 ohm coupling resistor. The gain chain is tabulated in the
+       page on the gain chain.
+     - loop bench at every corner and temperature (loop_gain, loop_spurious)
+   * - B7
+     - CI needed about 330 CPU-minutes.
+     - high
+     - The loop's crossing is refined on 1/T, which places a resonance within 0.01 ppm from
+       steps of 0.8 MHz, so the corner runs sweep 111 points in 0.5 MHz steps and the samples
+       31 points in 1 MHz steps, with no wide sweep. The start-up transients run 0.5 us in
+       20 ps steps.
+     - CI time printed by ``.ci/run``; tests of the refinement on synthetic resonances
+   * - N1
+     - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried
+       6.6 pF and settled with a 90 ns time constant after the pre-charge switch let go near
+       0.87 V, so the stages were short of current when ``ready`` fired the kick.
+     - high
+     - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb). The records at 1.62 V run to 650 ns.
+       Not done: a pre-charge of ``nb`` to its working level, a ``ready`` taken from the bias,
+       and holding the regulator at rest until ``ready``.
+     - startup bench at ss, 0 and 85 C, codes 0 and 63 (row startup)
+   * - N2
+     - The regulated carrier still reached 0.35 V at ss, 85 C, code 0, and MC, M1 and M2 spent
+       about a quarter of each cycle below their saturation voltage.
+     - medium
+     - Not fixed in this circuit. ``res`` rests at 0.9 V and the start-up bench prints the least
+       drain-source voltage of MC and M1 and the settled amplitude at every corner, so the
+       margin is on record. A regulator that compares the detector current against a
+       reference would hold one set point.
+     - startup bench (cascode_vds_mv, stage1_vds_mv, amplitude0_v, amplitude63_v)
+   * - N3
+     - The oscillator draws 1.56 mA at tt, which leaves 0.24 mA for the divide-by-1.5 against
+       its planned 0.25 mA.
+     - low
+     - Not fixed yet; it is met as it stands (row supply_current). The divider's own current
+       will be judged when it is built.
+     - startup bench (supply_current); divider not built
+   * - N4
+     - A step from code 0 to 63 at ss, 85 C pulls the mean of ``res`` from 0.90 to 0.48 V, and the
+       squarer's AC-coupled input loses ``clk`` for 16 ns while it recovers.
+     - low
+     - Not fixed; no row covers code changes. The lookup is to step large code changes, or the
+       squarer gets a faster bias recovery.
+     - none yet (listed here for the lookup's design)
 
 Changes to the plan during the first circuit
 --------------------------------------------
@@ -126,7 +220,21 @@ runs named beside it, not by a second review; the table lists what those runs sh
      - The pfet in triode near ``vdd`` loaded each off unit by about 4.5 uS (see the design
        failures).
      - bank characterisation deck, codestep bench
-   * - The loop pins ``fb_out`` and ``fb_in`` are pins of the top level, joined by the level above.
-     - The start-up bench measures the closed loop's gain at the join by voltage and current
-       injection, which needs the join outside the cell.
-     - start-up bench (its closed-loop prediction, startup_ac files)
+   * - The loop pins ``fb_out`` and ``fb_in`` were pins of the top level, joined by the level
+       above. They are now joined inside ``foretune_osc`` (B5).
+     - The first circuit's start-up bench measured the closed loop's gain at the join by
+       voltage and current injection, which needed the join outside the cell.
+     - start-up bench, which now runs the delivered top cell
+   * - The stage currents come from long NMOS sources in the mirror, stage 2 is AC-coupled from
+       ``res`` and cascoded, and an amplitude regulator steers stage-2 current (B1, B3, B6).
+     - The plan's mirrored stage copies left stage 2 on a difference current, and nothing held
+       the amplitude inside the stack.
+     - mirror, gm, loop, start-up and noise benches; review N1 to N5
+   * - The squarer's input is ``res`` instead of ``fb_out``.
+     - With the amplitude regulated, ``fb_out`` carries only about 0.2 V of carrier, while
+       ``res`` carries 0.29 to 0.32 V at tt.
+     - start-up bench (carrier_swing)
+   * - The bank unit is a 2 um MIM with a W = 6 um switch instead of 1.8 um and 4.5 um.
+     - Once drawn, each plate carries about 2.2 fF to ground, which cut the span at ff, 85 C to
+       2249 ppm with the 1.8 um unit.
+     - loop bench (span), the bank's own configuration (bank_span)

@@ -370,3 +370,41 @@ Fix
    Each was moved or joined in the layout script; resistor segment counts are always even.
 Run
    ``signoff extract`` and ``signoff run`` of signoff/foretune_amp.toml.
+
+Start-up at ss, code 63, still growing at the end of the record
+---------------------------------------------------------------
+
+Symptom
+   At ss, 85 C, code 63 the start-up bench reported ``envelope not settled``: the carrier on
+   ``res`` was 0.20 V at 450 ns and still rising, and the envelope changed by 51 % over the last
+   fifth of the 500 ns record.
+Cause
+   The bias node ``nb`` carried 7 pF and, once the pre-charge switch let go near 0.87 V, settled
+   through Mr1 and Rb with a time constant near 90 ns. Until then ``s1`` and ``s2`` sat below
+   the sources' saturation voltage, the stages were short of current and the kick at ``ready``
+   rang an amplifier with a loop gain near one.
+Fix
+   Three attempts were run. With Cb cut to 1.4 pF (time constant about 18 ns) the carrier was
+   0.22 V at 450 ns and the envelope still changed by 29 % over the last fifth. Doubling the
+   kick capacitor as well brought 90 % of the settled 0.23 V to about 430 ns after ``en``, but
+   cost 6 % of loop gain at ss, 85 C, code 63, so the kick stays at 11 fF. Cb stays at 1.4 pF,
+   and at 1.62 V the start-up and noise records run to 650 ns so that their last fifth lies
+   past the growth.
+Run
+   ``signoff sim`` of the start-up bench at ss, 85 C (schematic), once per attempt, and the
+   development loop deck at ss, 85 C for the loop gain.
+
+Bias outputs out of saturation while the supply ramps
+-----------------------------------------------------
+
+Symptom
+   ``bias.start_ns`` 206 to 376 ns at four crossed corners with 1.62 V (fast transistors with
+   typical passives at 85 C, sf, and slow transistors with low passives at 0 and 85 C).
+Cause
+   At 90 % of the supply ramp ``iref`` sat 0.20 to 0.32 V above ground, and the 3 um by 3 um
+   output copies of the bias needed more than that to stay saturated.
+Fix
+   The copies are 6 um by 1.5 um, the same gate area at a quarter of the saturation voltage.
+   The four crossings then settled in 22 to 180 ns.
+Run
+   ``signoff sim`` of the bias bench on signoff/crossed/foretune_crossed.toml at each crossing.

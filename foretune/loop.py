@@ -197,6 +197,13 @@ def measure(folder):
             raise MeasureError(f"{FINE_ONLY_NAME} is present, yet wide sweeps exist for codes "
                                f"{' '.join(str(code) for code in strays[:4])}")
 
+    # Refuse a run whose deck could not place a sweep
+    errors = sorted(name for name in os.listdir(folder) if name.startswith("loop_error_"))
+    if errors:
+        with open(os.path.join(folder, errors[0]), encoding="ascii", errors="replace") as stream:
+            first = stream.read().strip()
+        raise MeasureError(f"{len(errors)} sweeps could not be placed, first {errors[0]}: {first}")
+
     # Check every code is there
     names = [f"loop_{kind}_{code:02d}.txt" for code in range(CODES) for kind in kinds]
     missing = [name for name in names if not os.path.isfile(os.path.join(folder, name))]

@@ -8,7 +8,7 @@ set size(M2)     {type nfet_01v8 w 48 l 0.15 nf 24}
 set size(MC2)    {type nfet_01v8 w 48 l 0.15 nf 24}
 set size(Cs1)    {type nfet_01v8 w 120 l 1 nf 12}
 set size(Cs2)    {type nfet_01v8 w 180 l 1 nf 18}
-set size(Cb)     {type nfet_01v8 w 200 l 4 nf 20}
+set size(Cb)     {type nfet_01v8 w 40 l 4 nf 4}
 set size(Ccn)    {type nfet_01v8 w 60 l 4 nf 6}
 set size(Mtrim)  {type nfet_01v8 w 5 l 1 nf 1}
 set size(Mq)     {type nfet_01v8 w 12 l 0.15 nf 2}
@@ -781,6 +781,7 @@ if {[catch {
     set y_caps [expr {max($rt_top, $rb_top, $rx_top, $rg_top, $tops(Rq), $tops(Rq1), $tops(Mqr)) + 1.2}]
     set x_cb1 [expr {$x_left + 0.3}]
     set x_nb_drop [expr {$x_sr_line - 2.0}]
+    set cap_taps {}
     for {set r 0} {$r < 2} {incr r} {
         set fingers [expr {$fingers_cb / 2 + ($r == 0 ? $fingers_cb % 2 : 0)}]
         set finger_cb [expr {double($w_cb) / $fingers_cb}]
@@ -801,10 +802,12 @@ if {[catch {
         tap [expr {$x_left - 2.0}] $x_caps_right $y_top_tap
         hbar m2 $x_cb1 $x_caps_right $y_top_tap 0.3
         cut via1 [expr {$x_cb1 + 0.1}] [expr {$y_top_tap - 0.13}] [expr {$x_caps_right - 0.1}] [expr {$y_top_tap + 0.13}]
-        set y_cb_gate [gate_bar $cb bottom [expr {$x_nb_drop - 0.16}]]
+        # Run the Cb gate bar out to the nb drop, because a short Cb row ends before the drop.
+        set y_cb_gate [gate_bar $cb bottom [expr {$x_nb_drop - 0.16}] [expr {$x_nb_drop + 0.16}]]
         set y_cn_gate [gate_bar $cn bottom [expr {$x_ib2 - 0.16}]]
         stack $x_nb_drop $y_cb_gate 1 4
         stack $x_ib2 $y_cn_gate 1 4
+        lappend cap_taps $y_top_tap
         set y_caps [expr {$y_top_tap + 1.2}]
     }
     set y_top $y_top_tap
@@ -826,7 +829,7 @@ if {[catch {
     route [list $x_rb_vss [expr {$y_upper + 1.0}] $x_vss [expr {$y_upper + 1.0}]]
     route [list $x_rb_vss [expr {$y_upper + 1.0}] $x_tap_q [expr {$y_upper + 1.0}] $x_tap_q $y_tap_q]
     v3 $x_vss [expr {$y_upper + 1.0}]
-    foreach y [list [expr {$y_top - 1.2 - [dict get $size(Cb) w] / $fingers_cb - 1.0}] $y_top] {
+    foreach y $cap_taps {
         hbar m1 [expr {$x_vss - 0.3}] $x_left $y 0.3
         stack $x_vss $y 1 4
     }

@@ -2,7 +2,7 @@
 
 # Size the unit from its devices, in microns
 # Write the finger as 3, not 3.0. Magic names a generated cell by a 30-bit hash of its parameter
-# values, and "w 3.0 ... guard 0" hashes like the bit-1 driver's "w 2.0 ... guard 1".
+# values, and the nfet "w 3.0 ... nf 2 guard 0" hashes like "w 2.0 ... nf 2 guard 1".
 set mim 2.0
 set finger 3
 set switch_u [expr {$mim + 1.8}]
@@ -78,7 +78,7 @@ proc uy {y} {expr {$::unit_y + $y}}
 proc urect {layer u1 y1 u2 y2} {rect $layer [ux $u1] [uy $y1] [ux $u2] [uy $y2]}
 proc uv1 {u y {wu 0.32} {wy 0.32}} {v1 [ux $u] [uy $y] $wu $wy}
 
-# Draw one unit, of kind "on" (a bank unit), "off" (the dummy unit) or "ring" (an edge dummy)
+# Draw one unit, of kind "on" (a bank unit) or "off" (the dummy unit)
 proc unit {name x side y kind} {
     set ::unit_x $x
     set ::unit_side $side
@@ -90,7 +90,7 @@ proc unit {name x side y kind} {
     set g $::gate_dy
     place ${name}_c [ux 0] [uy $::mim_y] $flip cap_mim_m3_1 w $::mim l $::mim wmin $::mim lmin $::mim
     place ${name}_s [ux $s] [uy $level] $flip nfet_01v8 w $::finger l 0.15 nf 2 guard 0
-    if {$kind ne "ring"} {place ${name}_l [ux $f] [uy $level] $flip nfet_01v8 w 0.42 l 0.15 nf 1 guard 0}
+    place ${name}_l [ux $f] [uy $level] $flip nfet_01v8 w 0.42 l 0.15 nf 1 guard 0
 
     # Join both switch gates at the top, where the contact sits on the finger nearer the follower
     urect poly [expr {$s - 0.405}] [expr {$level + $g - 0.165}] [expr {$s + 0.405}] [expr {$level + $g + 0.165}]
@@ -98,7 +98,7 @@ proc unit {name x side y kind} {
 
     # Widen the unused lower gate contacts to the minimum metal1 area, away from the drain
     urect m1 [expr {$s - 0.54}] [expr {$level - $g - 0.115}] [expr {$s - 0.095}] [expr {$level - $g + 0.115}]
-    if {$kind ne "ring"} {urect m1 [expr {$f - 0.4}] [expr {$level - 0.6}] [expr {$f + 0.4}] [expr {$level - 0.37}]}
+    urect m1 [expr {$f - 0.4}] [expr {$level - 0.6}] [expr {$f + 0.4}] [expr {$level - 0.37}]
 
     # Take both switch sources down to the row's ground rail
     # The tabs on an active unit stop 0.3 um above the feet, because the bottom plate lies over the
@@ -113,9 +113,9 @@ proc unit {name x side y kind} {
     v2 [ux $s] [uy $level]
     uv1 $s $level 0.26 0.32
     set start [expr {$kind eq "on" ? $s - 0.185 : $s - 0.71}]
-    set end [dict get [list on [expr {$f - 0.09}] off [expr {$f + 0.35}] ring [expr {$s + 0.185}]] $kind]
+    set end [expr {$kind eq "on" ? $f - 0.09 : $f + 0.35}]
     urect m2 $start [expr {$level - 0.16}] $end [expr {$level + 0.16}]
-    if {$kind ne "ring"} {uv1 [expr {$f - 0.22}] $level 0.26 0.32}
+    uv1 [expr {$f - 0.22}] $level 0.26 0.32
 
     if {$kind eq "on"} {
         # Feed the follower's drain from the row's supply rail and join the top plate to its bar
@@ -130,11 +130,31 @@ proc unit {name x side y kind} {
     # Tie every terminal of a dummy to ground
     uv1 [expr {$s - 0.58}] $level 0.26 0.26
     urect m4 [expr {$::mim - 0.3}] [expr {$::mim_y - 0.5}] [expr {$::mim + 1.2}] [expr {$::mim_y + 0.5}]
-    if {$kind eq "off"} {
-        uv1 [expr {$f + 0.22}] $level 0.26 0.32
-        urect m1 [expr {$s + 0.53}] [expr {$level + 0.355}] [expr {$f + 0.145}] [expr {$level + 0.615}]
-    }
+    uv1 [expr {$f + 0.22}] $level 0.26 0.32
+    urect m1 [expr {$s + 0.53}] [expr {$level + 0.355}] [expr {$f + 0.145}] [expr {$level + 0.615}]
     return $level
+}
+
+# Draw one edge dummy, a MIM alone with both plates on the row's ground rail
+# The ring only evens out the MIM etch at the array's edge. Transistors here would cost
+# simulation time and match nothing.
+proc edge_mim {name x side y} {
+    set ::unit_x $x
+    set ::unit_side $side
+    set ::unit_y $y
+    set flip [expr {$side < 0}]
+    set level [expr {$::base_level + ($flip ? $::raise : 0)}]
+    set s $::switch_u
+    place ${name}_c [ux 0] [uy $::mim_y] $flip cap_mim_m3_1 w $::mim l $::mim wmin $::mim lmin $::mim
+
+    # Strap the top plate to the bottom plate's tail
+    urect m4 [expr {$::mim - 0.3}] [expr {$::mim_y - 0.5}] [expr {$::mim + 1.2}] [expr {$::mim_y + 0.5}]
+
+    # Drop the tail to the ground rail where the unit's switch drain would be
+    v2 [ux $s] [uy $level]
+    urect m2 [expr {$s - 0.71}] [expr {$level - 0.16}] [expr {$s + 0.185}] [expr {$level + 0.16}]
+    uv1 [expr {$s - 0.58}] $level 0.26 0.26
+    urect m1 [expr {$s - 0.95}] [expr {$::rail_edge + 0.25}] [expr {$s - 0.45}] [expr {$level + 0.2}]
 }
 
 # Give the strip centres, gate centres and guard-ring half sizes of a generated MOS
@@ -207,8 +227,11 @@ proc driver_columns {k} {
     set columns {}
     foreach column {N1 N2 A B F} n [list 1 1 $wna $wnb $wn] p [list 1 1 $wpa $wpb $wp] {
         set least [expr {$column eq "F" ? $nf : 1}]
-        set fingers_n [expr {max($least, int(ceil($n / 4.0 - 1e-9)))}]
-        set fingers_p [expr {max($least, int(ceil($p / 4.0 - 1e-9)))}]
+        set fingers_n [expr {max($least, int(ceil($n / $::widest_n - 1e-9)))}]
+        set fingers_p [expr {max($least, int(ceil($p / $::widest_p - 1e-9)))}]
+        if {$column eq "F" && ($fingers_n != $nf || $fingers_p != $nf)} {
+            error "bit $k needs $fingers_n and $fingers_p fingers in its last stage, but the schematic says nf $nf"
+        }
         lappend columns $column $fingers_n [expr {double($n) / $fingers_n}] $fingers_p [expr {double($p) / $fingers_p}]
     }
     return $columns
@@ -323,8 +346,8 @@ if {[catch {
     }
     set bit(4,4) dummy
 
-    # Draw the array in its ring of dummies, with a stub from each unit to its channel line
-    puts "foretune_bank: drawing 64 units and 36 edge dummies"
+    # Draw the array in its ring of dummy MIMs, with a stub from each unit to its channel line
+    puts "foretune_bank: drawing 64 units and 36 edge MIMs"
     for {set k 0} {$k < 6} {incr k} {set count($k) 0}
     for {set r -1} {$r <= 8} {incr r} {
         for {set c -1} {$c <= 8} {incr c} {
@@ -335,7 +358,7 @@ if {[catch {
             if {$c > 7} {set x [expr {3 * $pair + $pair_width + $gap}]; set side 1}
             set y [expr {$r * $row}]
             if {$r < 0 || $r > 7 || $c < 0 || $c > 7} {
-                unit ring_${r}_$c $x $side $y ring
+                edge_mim ring_${r}_$c $x $side $y
                 continue
             }
             if {$bit($r,$c) eq "dummy"} {
@@ -382,15 +405,21 @@ if {[catch {
     # Place the six drivers in a row under the bus, near the array's centre but clear of the channel lines
     puts "foretune_bank: drawing the bit drivers"
     set driver_sizes {
-        {wn 2 wp 1 nf 2}
-        {wnb 0.5 wpb 1 wn 4 wp 2 nf 2}
-        {wnb 1 wpb 2 wn 8 wp 4 nf 2}
-        {wnb 2 wpb 4 wn 16 wp 8 nf 4}
-        {wna 1 wpa 2 wnb 4 wpb 8 wn 32 wp 16 nf 8}
-        {wna 2 wpa 4 wnb 8 wpb 16 wn 64 wp 32 nf 16}
+        {wn 2 wp 1 nf 1}
+        {wnb 0.5 wpb 1 wn 4 wp 2 nf 1}
+        {wnb 1 wpb 2 wn 8 wp 4 nf 1}
+        {wnb 2 wpb 4 wn 16 wp 8 nf 2}
+        {wna 1 wpa 2 wnb 4 wpb 8 wn 32 wp 16 nf 2}
+        {wna 2 wpa 4 wnb 8 wpb 16 wn 64 wp 32 nf 4}
     }
-    set high_n [ring_height n 4]
-    set high_p [ring_height p 4]
+
+    # Set the widest fingers from the last stages, and the rows' heights from them
+    # Every finger is a separate device in the extracted netlist. A device is split only where
+    # one finger would not fit its row.
+    set widest_n 16
+    set widest_p 8
+    set high_n [ring_height n $widest_n]
+    set high_p [ring_height p $widest_p]
     set width 0
     for {set k 0} {$k < 6} {incr k} {set width [expr {$width + [dict get [driver_place $k 0] width]}]}
     set centre [expr {(3 * $pair + $pair_width) / 2}]

@@ -179,13 +179,13 @@ if {[catch {
     proto unit_p_dummy pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
     proto cascode pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 0 botc 1
     proto cascode_dummy pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 1 botc 0
-    proto unit_n nfet_01v8 w 5 l 1 nf 2 guard 0 topc 1 botc 0
-    proto unit_n_dummy nfet_01v8 w 5 l 1 nf 2 guard 0 topc 0 botc 1
-    proto half_p pfet_01v8 w 5 l 0.9 nf 2 guard 0 topc 0 botc 1
-    proto vc_diode pfet_01v8 w 1.25 l 0.9 nf 2 guard 0 topc 0 botc 1
+    proto unit_n nfet_01v8 w 10 l 1 nf 1 guard 0 topc 1 botc 0
+    proto unit_n_dummy nfet_01v8 w 10 l 1 nf 1 guard 0 topc 0 botc 1
+    proto half_p pfet_01v8 w 10 l 0.9 nf 1 guard 0 topc 0 botc 1
+    proto vc_diode pfet_01v8 w 2.5 l 0.9 nf 1 guard 0 topc 0 botc 1
     proto park_p pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
-    proto replica pfet_01v8 w 16 l 0.9 nf 16 guard 0 topc 0 botc 1
-    proto replica_vc pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
+    proto replica pfet_01v8 w 32 l 0.9 nf 8 guard 0 topc 0 botc 1
+    proto replica_vc pfet_01v8 w 20 l 0.9 nf 1 guard 0 topc 0 botc 1
     proto park_n nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
     proto sink_rep nfet_01v8 w 4 l 1 nf 1 guard 0 topc 1 botc 0
     proto sink_repc nfet_01v8 w 3 l 1 nf 1 guard 0 topc 1 botc 0
@@ -200,7 +200,8 @@ if {[catch {
     set pitch 3.4
     set y_unit 13.0
     set y_cascode 25.0
-    set rail_n -3.6
+    set y_source -2.5
+    set rail_n [expr {$y_source - 6.1}]
     set rail_unit [expr {$y_unit - 6.2}]
     set rail_cascode [expr {$y_cascode + 5.4}]
     set tracks {i1 vbn iref vc nk en enb enk td tdb bstb bst rep repc vdd}
@@ -308,22 +309,27 @@ if {[catch {
         set kind [lindex $sources $c]
         set x [col $c]
         if {$kind eq "dummy"} {
-            mos mirror_dummy_source$c unit_n_dummy $x -0.31
-            rect m1 [expr {$x - 1.405}] [expr {$rail_n + 0.4}] [expr {$x + 1.405}] -2.3
+            set dummy [mos mirror_dummy_source$c unit_n_dummy $x [expr {$y_source - 0.31}]]
+            lassign [dict get $dummy strips] left right
+            rect m1 [expr {$left - 0.115}] [expr {$rail_n + 0.4}] [expr {$right + 0.115}] [expr {[dict get $dummy d1] + 0.355}]
             continue
         }
         if {$kind eq "diode"} {
-            set unit [mos XNd unit_n $x 0]
-            diode $unit $x
+            set unit [mos XNd unit_n $x $y_source]
         } else {
-            set unit [mos XN${kind}_$counts($kind) unit_n $x 0]
+            set unit [mos XN${kind}_$counts($kind) unit_n $x $y_source]
             incr counts($kind)
-            set y [strip_via $unit $x]
-            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track($kind)
-            v2 $x $track($kind)
         }
-        foreach strip [dict get $unit strips] role {source drain source} {
-            if {$role eq "source"} {to_rail $unit $strip [expr {$rail_n + 0.4}]}
+
+        # Run the left strip to the rail and the right one to its track
+        lassign [dict get $unit strips] source drain
+        to_rail $unit $source [expr {$rail_n + 0.4}]
+        if {$kind eq "diode"} {
+            diode $unit $drain
+        } else {
+            set y [strip_via $unit $drain]
+            rect m2 [expr {$drain - 0.13}] $y [expr {$drain + 0.13}] $track($kind)
+            v2 $drain $track($kind)
         }
     }
     set last_n [expr {[llength $sources] - 1}]
@@ -331,7 +337,7 @@ if {[catch {
     # Join the gates, run s1 and s2
     rect m1 -3.2 2.505 [expr {[col [expr {$last_n - 1}]] + 1.125}] 2.9
     foreach net {s1 s2} {
-        rect m3 -0.5 [expr {$track($net) - 0.25}] [expr {[col [expr {$last_n - 1}]] + 0.25}] [expr {$track($net) + 0.25}]
+        rect m3 -0.5 [expr {$track($net) - 0.25}] [expr {[col [expr {$last_n - 1}]] + 0.9}] [expr {$track($net) + 0.25}]
     }
     rail p -0.5 147.8 $rail_n
 
@@ -356,19 +362,17 @@ if {[catch {
 
     # Draw Nk and Ns
     set dev [n_at XNk unit_n 85.5]
-    foreach strip [dict get $dev strips] role {source drain source} {
-        if {$role eq "source"} {to_rail $dev $strip $edge}
-    }
-    diode $dev 85.5
+    lassign [dict get $dev strips] source drain
+    to_rail $dev $source $edge
+    diode $dev $drain
     bar $dev
-    drop nk 85.5 [gate_via $dev 85.5]
+    drop nk $drain [gate_via $dev $drain]
     set dev [n_at XNs unit_n 89.5]
-    foreach strip [dict get $dev strips] role {source drain source} {
-        if {$role eq "source"} {to_rail $dev $strip $edge}
-    }
-    drop vc 89.5 [strip_via $dev 89.5]
+    lassign [dict get $dev strips] source drain
+    to_rail $dev $source $edge
+    drop vc $drain [strip_via $dev $drain]
     bar $dev
-    drop nk 88.85 [gate_via $dev 88.85]
+    drop nk 89.5 [gate_via $dev 89.5]
 
     # Draw the park and sink devices
     foreach {name key x drain gate} {
@@ -425,17 +429,16 @@ if {[catch {
     v1 [expr {$x + 0.8}] $top 0.32 0.32
     drop vdd [expr {$x + 0.8}] $top
 
-    # Draw the bias and boost PMOS
-    set rail_top 61.2
+    # Draw the replica diodes
+    # They sit in their own well left of Ccas, the only place with room for 32 um fingers.
+    set rail_top 68.6
     set head [expr {$rail_top - 1.2}]
     set edge [expr {$rail_top - 0.4}]
     proc p_at {name key x} {
         lassign $::geometry($key) type args
         mos $name $key $x [expr {$::head - [dict get $args w] / 2.0 - 0.18}]
     }
-
-    # Draw the replica diodes
-    foreach {name key x net} {XPr replica 95.0 rep XPrc replica_vc 107.5 repc} {
+    foreach {name key x net} {XPr replica 36.0 rep XPrc replica_vc 43.0 repc} {
         set dev [p_at $name $key $x]
         set role source
         foreach strip [dict get $dev strips] {
@@ -443,25 +446,41 @@ if {[catch {
             set role [expr {$role eq "source" ? "drain" : "source"}]
         }
         bar $dev
-        set via_x [expr {$key eq "replica" ? $x + 1.19 : $x}]
+        set via_x [lindex [dict get $dev strips] [expr {$key eq "replica" ? 5 : 1}]]
         drop $net $via_x [gate_via $dev $via_x]
     }
 
+    # Draw the replica well and rail
+    # Taps run down both sides, because the far end of a finger is otherwise more than 15 um from one (LU.3).
+    rect nwell 29.8 34.6 45.4 [expr {$rail_top + 0.6}]
+    foreach x {30.4 44.6} {
+        rect nsd [expr {$x - 0.2}] 35.2 [expr {$x + 0.2}] $rail_top
+        rect li [expr {$x - 0.085}] 35.3 [expr {$x + 0.085}] $rail_top
+        lappend cuts [list nsc [expr {$x - 0.085}] 35.4 [expr {$x + 0.085}] [expr {$rail_top - 0.3}]]
+    }
+    rail n 29.8 45.4 $rail_top
+    v1 44.6 $rail_top 0.32 0.32
+    drop vdd 44.6 $rail_top
+
+    # Draw the bias and boost PMOS
+    set rail_top 61.2
+    set head [expr {$rail_top - 1.2}]
+    set edge [expr {$rail_top - 0.4}]
+    set well_left 108.6
+
     # Draw Pk and Pv
     set dev [p_at XPk half_p 120.5]
-    foreach strip [dict get $dev strips] role {source drain source} {
-        if {$role eq "source"} {to_rail $dev $strip $edge}
-    }
-    drop nk 120.5 [strip_via $dev 120.5]
+    lassign [dict get $dev strips] source drain
+    to_rail $dev $source $edge
+    drop nk $drain [strip_via $dev $drain]
     bar $dev
     drop iref 119.9 [gate_via $dev 119.9]
     set dev [p_at XPv vc_diode 124.5]
-    foreach strip [dict get $dev strips] role {source drain source} {
-        if {$role eq "source"} {to_rail $dev $strip $edge}
-    }
-    diode $dev 124.5
+    lassign [dict get $dev strips] source drain
+    to_rail $dev $source $edge
+    diode $dev $drain
     bar $dev
-    drop vc 124.5 [gate_via $dev 124.5]
+    drop vc $drain [gate_via $dev $drain]
 
     # Draw the park devices
     foreach {name x drain gate} {
@@ -478,14 +497,8 @@ if {[catch {
     }
 
     # Draw the PMOS well and rail
-    # Taps run down both sides of the replica, whose far end is otherwise more than 15 um from one (LU.3).
-    rect nwell 84.0 43.2 131.8 [expr {$rail_top + 0.6}]
-    foreach x {84.6 105.3} {
-        rect nsd [expr {$x - 0.2}] 43.8 [expr {$x + 0.2}] $rail_top
-        rect li [expr {$x - 0.085}] 43.9 [expr {$x + 0.085}] $rail_top
-        lappend cuts [list nsc [expr {$x - 0.085}] 44.0 [expr {$x + 0.085}] [expr {$rail_top - 0.3}]]
-    }
-    rail n 84.0 131.8 $rail_top
+    rect nwell $well_left 43.2 131.8 [expr {$rail_top + 0.6}]
+    rail n $well_left 131.8 $rail_top
     v1 131.0 $rail_top 0.32 0.32
     drop vdd 131.0 $rail_top
 
@@ -501,7 +514,7 @@ if {[catch {
     lappend taps(vc) $plate_x
     rect m4 [expr {$plate_x - 0.5}] $track(vc) [expr {$plate_x + 0.5}] [expr {$cap_y - 11.0}]
     set tie [expr {$plate_x + 12.0 + 0.5}]
-    rect m1 [expr {$tie - 0.2}] [expr {$rail_top - 0.4}] 84.0 [expr {$rail_top + 0.4}]
+    rect m1 [expr {$tie - 0.2}] [expr {$rail_top - 0.4}] $well_left [expr {$rail_top + 0.4}]
     v1 $tie $rail_top 0.32 0.32
     v2 $tie $rail_top
 

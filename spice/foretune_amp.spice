@@ -30,7 +30,7 @@ XR2 vdd fb_out vss sky130_fd_pr__res_high_po w=1.41 l=2.5 ; about 810 ohm, 0.6 V
 XMr1 nb nb sr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit finger at ib, the stage density
 XRb sr vss vss sky130_fd_pr__res_high_po w=1 l=30.8 ; 10 kohm, 0.3 V at 30 uA
 XRx ib nb vss sky130_fd_pr__res_high_po w=1 l=22.5 ; 7.3 kohm, lifts the cascode gate 0.22 V above nb
-XCb vss nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=29 as=31.9 pd=78 ps=81 ; about 7 pF, grounds the shunt ends from 10 MHz up
+XCb vss nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=22.9 ps=31.6 ; about 1.4 pF, grounds the shunt ends at the low-frequency crossing and lets nb settle in 20 ns through Mr1 and Rb
 XCcn vss ib vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=23.4 ps=26.4 ; about 2 pF, holds the cascode gate at fp
 
 * Coupling from fb_in to stage 1

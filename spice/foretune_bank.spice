@@ -26,12 +26,12 @@ XFP gate lift vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={wp*0.145
 .subckt foretune_bank vdd vss en top code0 code1 code2 code3 code4 code5
 
 * Bit drivers
-XD0 code0 en gate0 lift0 vdd vss foretune_bank_driver wn=2 wp=1 nf=2 $ one gate
-XD1 code1 en gate1 lift1 vdd vss foretune_bank_driver wnb=0.5 wpb=1 wn=4 wp=2 nf=2 $ two gates
-XD2 code2 en gate2 lift2 vdd vss foretune_bank_driver wnb=1 wpb=2 wn=8 wp=4 nf=2 $ four gates
-XD3 code3 en gate3 lift3 vdd vss foretune_bank_driver wnb=2 wpb=4 wn=16 wp=8 nf=4 $ eight gates
-XD4 code4 en gate4 lift4 vdd vss foretune_bank_driver wna=1 wpa=2 wnb=4 wpb=8 wn=32 wp=16 nf=8 $ 16 gates
-XD5 code5 en gate5 lift5 vdd vss foretune_bank_driver wna=2 wpa=4 wnb=8 wpb=16 wn=64 wp=32 nf=16 $ 32 gates
+XD0 code0 en gate0 lift0 vdd vss foretune_bank_driver wn=2 wp=1 nf=1 $ one gate
+XD1 code1 en gate1 lift1 vdd vss foretune_bank_driver wnb=0.5 wpb=1 wn=4 wp=2 nf=1 $ two gates
+XD2 code2 en gate2 lift2 vdd vss foretune_bank_driver wnb=1 wpb=2 wn=8 wp=4 nf=1 $ four gates
+XD3 code3 en gate3 lift3 vdd vss foretune_bank_driver wnb=2 wpb=4 wn=16 wp=8 nf=2 $ eight gates
+XD4 code4 en gate4 lift4 vdd vss foretune_bank_driver wna=1 wpa=2 wnb=4 wpb=8 wn=32 wp=16 nf=2 $ 16 gates
+XD5 code5 en gate5 lift5 vdd vss foretune_bank_driver wna=2 wpa=4 wnb=8 wpb=16 wn=64 wp=32 nf=4 $ 32 gates
 
 * bit 0, 1 unit
 Xb0_0 top gate0 lift0 vdd vss foretune_bank_unit

@@ -52,10 +52,10 @@ XR sr vss vss sky130_fd_pr__res_high_po w=1.41 l=69.3 $ sets 30 uA at tt, 27 C
 * of M1 itself would add its 11 mV threshold sigma to every sample.
 XP3 y3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same finger, 10 uA
 XPC3 gr pb y3 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same cascode
-XNr gr gr vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 9 um2, small enough to charge in 20 ns
-XNoa iref gr vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Nr copy, three give one unit
-XNob iref gr vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Nr copy
-XNoc iref gr vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Nr copy
+XNr gr gr vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 9 um2, small enough to charge in 20 ns, W/L of 4 so the copies stay saturated with iref 0.2 V above ground
+XNoa iref gr vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Nr copy, three give one unit
+XNob iref gr vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Nr copy
+XNoc iref gr vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Nr copy
 
 * Park while disabled
 XPpark pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only

@@ -288,3 +288,11 @@ def test_wide_sweeps_missing_without_marker_fails(assemble, measure):
     code, figures, notes = measure("loop", folder)
     assert code == 1
     assert "missing 64 of 128" in notes
+
+
+def test_unplaced_sample_sweep_fails(assemble, measure):
+    folder = assemble("loop_nominal")
+    (folder / "loop_error_17.txt").write_text("error: code 17 has no crossing from 2.117 to 2.139 GHz\n")
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert "loop_error_17.txt" in notes and "no crossing" in notes

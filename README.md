@@ -9,35 +9,58 @@ where the table expects it, under mismatch too.
 ```
              en                         code[5:0]
               |                             |
-        +-----v-----+    +----------+   +---v------------------+
-  vdd --| bias      |--->| mirror   |-->| amp                  |---- res ----[BVD resonator]--- vss
-        | beta-mult.|    | cascoded |   | stage 1 (tank load)  |      |
-        | start-up, |    | branches |   | stage 2 (R load)     |   +--v---+
-        | ready     |    +----------+   | kick on ready        |   | bank |  63 unit cells
-        +-----------+                   +--+-------------------+   +------+
-                                           | fb_out -> fb_in (joined by the level above)
-                                     +-----v-----+
-                                     | squarer   |--> clk (divider input)
-                                     +-----------+
+        +-----v-----+    +------------+ +---v------------------+
+  vdd --| bias      |--->| mirror     |-| amp                  |---- res ----[BVD resonator]--- vss
+        | beta-mult.|    | PMOS i1,ib | | stage 1 (tank load)  |      |
+        | start-up, |    | NMOS stage | | stage 2 (R load)     |   +--v---+
+        | ready     |    | sources    | | regulator, kick      |   | bank |  63 unit cells
+        +-----------+    +------------+ +--+--------------+----+   +------+
+                                           | fb_out->fb_in |  joined inside foretune_osc
+                                           +---------------+
+                                     res --> squarer --> clk (divider input)
 ```
 
 ## Design
 
-Stage 1 is a cascoded common-source stage whose drain is the resonator node `res`. Its current
-comes from the mirror, and a small trim device, whose gate sees `res` through 100 kohm, sinks
-the remainder and so holds `res` near one unit gate voltage. Stage 2 takes its gate from `res`
-and drives `fb_out` through a res_high_po load. `fb_out` returns to the stage-1 gate through a
-MIM high-pass whose shunt ends on a replica diode. Two inversions close the loop with zero
-phase only where the tank is real, which is the parallel resonance.
+Stage 1 is a cascoded common-source stage whose drain is the resonator node `res`. Its gm
+device (16 unit fingers, nfet_01v8 W = 2 um, L = 0.15 um) sits on a long NMOS source in the
+mirror, and a 1 pF MOS capacitor bypasses the source at fp. The PMOS output `i1` of the
+mirror feeds `res`, and a long trim device, whose gate sees `res` through 100 kohm, sinks the
+remainder and so holds `res` near 0.9 V. Stage 2 is AC-coupled from `res`, sits on its own
+long source (24 units) with its own bypass, is cascoded, and drives `fb_out` through a
+res_high_po load. `fb_out` returns to the stage-1 gate through a MIM high-pass, and the top
+cell joins `fb_out` to `fb_in`. Two inversions close the loop with zero phase only where the
+tank is real, which is the parallel resonance. The source bypasses act as high-passes well
+below fp, which keeps the loop gain at the low-frequency crossing low.
 
-The bias is a beta multiplier on res_high_po. Every stage device is a copy of its unit finger
-(nfet_01v8, W = 2 um, L = 0.15 um, 30 uA), so the sustaining gm follows 1/R of the resistor.
-When the bias has settled, `ready` rises and fires a 1.8 V step through an 11 fF MIM into the
-stage-1 gate, which rings the resonator from rest.
+The bias is a beta multiplier on res_high_po. Every stage finger runs at the reference's
+current density, so the sustaining gm follows 1/R of the resistor. Both stage sources copy
+one diode, so only their own 160 and 240 um2 set the stage-to-stage mismatch.
 
-Each bank unit is a 1.8 um cap_mim_m3_1 with an nfet_01v8 switch and a minimum nfet follower
-that lifts the plate of an off unit. Bit k switches 2^k separate unit instances. With `en` low
-every switch is off and the whole IP draws no static current.
+An amplitude regulator holds the carrier inside the stage-1 stack. A wide, short detector
+rests in weak inversion at a fixed fraction of a 2 uA diode current, its mean current grows
+steeply with the carrier on its gate, and a PMOS mirror returns 50 times that current into
+the stage-2 source. That current is taken from the stage-2 gm device, so the loop gain falls
+to one at about 0.3 V of carrier. When the bias has settled, `ready` rises and fires a 1.8 V
+step through an 11 fF MIM into the stage-1 gate, which rings the resonator from rest.
+
+Each bank unit is a 2 um cap_mim_m3_1 with an nfet_01v8 switch (W = 6 um) and a minimum nfet
+follower that lifts the plate of an off unit. Bit k switches 2^k separate unit instances.
+With `en` low every switch is off and the whole IP draws no static current. The squarer is
+an AC-coupled, self-biased inverter on `res` with two buffers, loaded by the divider input.
+
+## Drawn core
+
+The amplifier, the mirror and the bank are drawn in Magic from the kit's device generators
+by one Tcl script each in `layout/`, and simulated from their extracted netlists. The bank
+is an 8 x 8 common-centroid array of the 63 units and one dummy inside a ring of dummy
+units, with the top plates joined by a symmetric metal4 grid. The mirror's PMOS units, their
+cascodes and the NMOS stage sources are interdigitated in rows of their own with dummies at
+the row ends. The amplifier interleaves stage 1 with its one-finger replica.
+
+| Bank | Mirror | Amplifier |
+|---|---|---|
+| ![Bank](doc/layout_bank.png) | ![Mirror](doc/layout_mirror.png) | ![Amplifier](doc/layout_amp.png) |
 
 ## Pins
 
@@ -47,9 +70,8 @@ every switch is off and the whole IP draws no static current.
 | vss | ground | 0 V | Ground, also the resonator's grounded terminal |
 | en | input | CMOS | Enable; low gives zero bias current and a quiet tank |
 | code0 to code5 | input | CMOS | Tuning word, code0 is the LSB; code 0 is the highest frequency |
-| res | analog | about 0.8 V DC | Resonator terminal, stage-1 drain and bank top plates |
+| res | analog | about 0.9 V DC | Resonator terminal, stage-1 drain, bank top plates and squarer input |
 | clk | output | CMOS | Square carrier into the divider input |
-| fb_out, fb_in | analog | | Loop pins; the level above joins them with a wire |
 
 ## Results
 
@@ -117,24 +139,41 @@ loop in small signal instead (doc/design_review.rst, DR5).
 
 ## Use
 
-You need ngspice, the kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`
-(`pip install -r requirements.txt`), and `signoff`, the sign-off command installed on the
-design machines. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+You need ngspice, Magic, Netgen and KLayout, the kit under `$PDK_ROOT`, Python 3 with the
+packages in `requirements.txt` (`pip install -r requirements.txt`), and `signoff`, the
+sign-off command installed on the design machines. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed
+in `signoff/pending`.
 
 ```
-make run     # schematic at typical: frequency at all 64 codes, start-up transient, doc/freq_vs_code.png
-make test    # measurement tests, then signoff run on every configuration in signoff/
+make run     # schematic at typical: frequency at all 64 codes and the start-up transient, plots in build/run/
+make test    # measurement tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
 `make test` is what CI runs. Items not met yet stand in `signoff/pending`, which CI prints.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the amplifier, mirror and bank into build/layout/ |
+| `make plots` | Copies the plots of the last `make run` into doc/ |
+| `make gain-chain` | Tabulates the loop's gain chain at ss into doc/gain_chain.rst |
+
+The configurations are `signoff/foretune.toml` (kind models: every row of the specification,
+with the drawn blocks simulated from their extraction) and one configuration of kind analog
+for each drawn block (`foretune_amp`, `foretune_mirror`, `foretune_bank`), with its DRC, LVS
+and one row on the block alone. The rows of the block configurations are the project's, so
+signoff notes that their limits are not locked. `signoff/crossed/` holds a configuration of
+crossed corners that is run by hand, outside CI (see doc/crossed_corners.rst).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, and the top level foretune_osc |
-| benches/ | ngspice decks, the resonator model, pin drivers and loads |
+| layout/ | One Magic Tcl script per drawn block |
+| benches/ | ngspice decks, the resonator model, pin drivers and loads, the gain-chain script |
 | foretune/ | Python measurement package used by the decks' post steps |
-| tests/ | pytest tests, with generated inputs in tests/cases/ |
-| signoff/ | Configuration, the locked limits and the pending list |
-| doc/ | Design review, design failures and plots |
+| tests/ | pytest tests, generated inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | Configurations, the locked limits and the pending list |
+| doc/ | Design review, design failures, gain chain, crossed corners and plots |
