@@ -59,6 +59,10 @@ def deck(names, code):
     probes = ["mirror", "bank", "baw", "pad", "sq"] + names
     ports = " ".join(f"ra_{name}" for name in names)
     joins = "\n".join(f"Vz_{name} res ra_{name} 0" for name in names)
+    sweeps = "\n".join(f"ac {span}\nlet t = v(fb_out)/v(fb_in)\nlet kc = v(xamp.g1)/v(fb_in)\n"
+                       f"let k2 = v(xamp.g2)/v(res)\nlet a2 = v(fb_out)/v(xamp.g2)\nlet z1 = v(res)/v(xamp.g1)\n"
+                       f"wrdata chain_{kind}.txt t\nwrdata chain_{kind}_parts.txt kc k2 a2 z1"
+                       for kind, span in (("fine", "lin 111 2.095e9 2.15e9"), ("wide", "dec 20 1e3 2e10")))
     reads = "\n".join(f"let y = i(vz_{name})[k]/vr[k]\nlet g = real(y)*1e6\nlet c = imag(y)/w*1e15\n"
                       f"echo \"adm {name} $&g $&c\"" for name in probes)
     return f"""* Foretune gain chain at one code, written by benches/gain_chain.py
@@ -108,22 +112,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Sweep the broken loop near fp and wide
-ac lin 111 2.095e9 2.15e9
-let t = v(fb_out)/v(fb_in)
-let kc = v(xamp.g1)/v(fb_in)
-let k2 = v(xamp.g2)/v(res)
-let a2 = v(fb_out)/v(xamp.g2)
-let z1 = v(res)/v(xamp.g1)
-wrdata chain_fine.txt t
-wrdata chain_fine_parts.txt kc k2 a2 z1
-ac dec 20 1e3 2e10
-let t = v(fb_out)/v(fb_in)
-let kc = v(xamp.g1)/v(fb_in)
-let k2 = v(xamp.g2)/v(res)
-let a2 = v(fb_out)/v(xamp.g2)
-let z1 = v(res)/v(xamp.g1)
-wrdata chain_wide.txt t
-wrdata chain_wide_parts.txt kc k2 a2 z1
+{sweeps}
 
 * Drive res alone and split its admittance at the peak of the tank
 alter vinj ac = 0

@@ -39,7 +39,7 @@ set wr_vecnames
 op
 let supply = v(vdd)
 if supply < 1.7
-  set record = 650n
+  set record = 750n
 else
   set record = 450n
 end

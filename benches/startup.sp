@@ -36,15 +36,18 @@ set wr_singlescale
 set wr_vecnames
 
 * Read the supply for the code pins
-* At 1.62 V the code-63 envelope settles last, near 500 ns, so the record
-* there runs to 650 ns to leave its last fifth for the settling check.
+* At 1.62 V the code-63 envelope creeps to its regulated level with a time
+* constant near 100 ns, so its record there runs to 750 ns to leave a settled
+* last fifth for the check. Every other record settles within 450 to 500 ns.
 op
 let supply = v(vdd)
 set high = $&supply
 if supply < 1.7
-  set record = 650n
+  set record0 = 500n
+  set record63 = 750n
 else
-  set record = 500n
+  set record0 = 450n
+  set record63 = 450n
 end
 destroy all
 save v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
@@ -52,7 +55,7 @@ save v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
 * Code 0 from a cold start
 * A 25 ps step lowers the carrier by about 0.9 % against the small-signal
 * crossing, alike at both codes, so the span between them moves by under 2 %.
-tran 25p $record 0 25p
+tran 25p $record0 0 25p
 wrdata startup_c00.txt v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
 destroy all
 
@@ -60,7 +63,7 @@ destroy all
 foreach pin vc0 vc1 vc2 vc3 vc4 vc5
   alter $pin dc = $high
 end
-tran 25p $record 0 25p
+tran 25p $record63 0 25p
 wrdata startup_c63.txt v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
 .endc
 

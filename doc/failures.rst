@@ -387,12 +387,15 @@ Fix
    Three attempts were run. With Cb cut to 1.4 pF (time constant about 18 ns) the carrier was
    0.22 V at 450 ns and the envelope still changed by 29 % over the last fifth. Doubling the
    kick capacitor as well brought 90 % of the settled 0.23 V to about 430 ns after ``en``, but
-   cost 6 % of loop gain at ss, 85 C, code 63, so the kick stays at 11 fF. Cb stays at 1.4 pF,
-   and at 1.62 V the start-up and noise records run to 650 ns so that their last fifth lies
-   past the growth.
+   cost 6 % of loop gain at ss, 85 C, code 63, so the kick stays at 11 fF. Cb stays at 1.4 pF.
+   A whole CI run with 650 ns records at 1.62 V then met start-up at ss, 85 C but found
+   code 63 at ss, 0 C still creeping up (5.1 % over the last fifth of the start-up record,
+   5.3 % in the noise bench's transient) with a time constant near 100 ns while the
+   regulator closes. The code-63 records at 1.62 V now run to 750 ns.
 Run
-   ``signoff sim`` of the start-up bench at ss, 85 C (schematic), once per attempt, and the
-   development loop deck at ss, 85 C for the loop gain.
+   ``signoff sim`` of the start-up bench at ss, 85 C (schematic), once per attempt, the
+   development loop deck at ss, 85 C for the loop gain, and the clean-clone CI run of commit
+   d81e5ae.
 
 Bias outputs out of saturation while the supply ramps
 -----------------------------------------------------
@@ -408,3 +411,22 @@ Fix
    The four crossings then settled in 22 to 180 ns.
 Run
    ``signoff sim`` of the bias bench on signoff/crossed/foretune_crossed.toml at each crossing.
+
+Loop gain and span lost on the extracted core
+---------------------------------------------
+
+Symptom
+   With the amplifier, mirror and bank simulated from their extracted layouts, the loop bench
+   gave ``gain_min`` 2.69 at ss, 85 C (3.65 on the schematic) and ``span_ppm`` 2322 at ff,
+   85 C (about 2700 on the schematic with the bank's drawn parasitics estimated).
+Cause
+   Not broken down yet. The extraction adds 23 fF on the stage-1 gate ``g1`` (the coupling
+   divider), 17 fF on ``fb_out`` (the stage-2 load pole) and 30 fF on ``res``, besides each
+   bank plate's 2.2 fF, and every finger and dummy of the drawn core becomes its own device.
+Fix
+   None yet. The rows stay listed under ``extracted_core`` in ``signoff/pending``. The gain
+   chain of the extracted core, like the schematic's in the page on the gain chain, is the
+   next step.
+Run
+   ``signoff sim signoff/extracted/foretune_extracted.toml loop --corner ss,ff --at temp=85
+   --samples 0``.

@@ -25,20 +25,20 @@ ss, 85 C, code 63
      - 262.4
      - 707.1
    * - mirror output i1
-     - 76.9
-     - 55.5
+     - 77.0
+     - 55.6
    * - squarer input
      - 18.1
      - 9.3
    * - trim device drain
      - 10.9
      - 3.1
-   * - stage-1 cascode drain
-     - 8.4
-     - 22.1
    * - trim gate resistor
      - 8.0
      - 2.3
+   * - stage-1 cascode drain
+     - 7.8
+     - 22.0
    * - amplitude detector through its coupling capacitor
      - 2.5
      - 12.2
@@ -52,7 +52,7 @@ ss, 85 C, code 63
      - -40.1
      - 51.8
    * - total, R_A = 0.727 kohm
-     - 1375.5
+     - 1375.0
      -
 
 .. list-table::
@@ -60,22 +60,22 @@ ss, 85 C, code 63
 
    * - Factor
      - At fp (2.1212 GHz)
-     - At the low-frequency crossing (685 MHz)
+     - At the low-frequency crossing (631 MHz)
    * - coupling, fb_in to the stage-1 gate
-     - 0.69 at +22.0 deg
-     - 0.462 at +50.7 deg
+     - 0.676 at +21.4 deg
+     - 0.414 at +44.4 deg
    * - stage 1 into the tank, res over the gate
-     - 2.56 at -165.8 deg
-     - 0.351 at +124.1 deg
+     - 2.55 at -164.2 deg
+     - 0.369 at +126.5 deg
    * - stage-2 coupling, gate over res
      - 0.779 at -0.9 deg
-     - 0.811 at -2.7 deg
+     - 0.817 at -2.2 deg
    * - stage 2, fb_out over its gate
-     - 2.62 at +143.9 deg
-     - 3.02 at -172.0 deg
+     - 2.63 at +143.0 deg
+     - 3.11 at -168.7 deg
    * - loop gain T
-     - 3.723
-     - 0.398
+     - 3.648
+     - 0.388
 
 ss, 0 C, code 0
 ---------------
@@ -90,10 +90,10 @@ ss, 0 C, code 0
      - 547.7
      - -424.6
    * - mirror output i1
-     - 69.8
+     - 69.7
      - 53.7
    * - trim device drain
-     - 12.5
+     - 12.4
      - 3.0
    * - squarer input
      - 10.1
@@ -102,25 +102,25 @@ ss, 0 C, code 0
      - 8.4
      - 2.3
    * - bank (on switches at code 63, off residue at code 0)
-     - 7.9
+     - 7.7
      - 170.8
-   * - stage-1 cascode drain
-     - 3.1
-     - 21.6
    * - amplitude detector through its coupling capacitor
      - 2.6
      - 12.2
+   * - stage-1 cascode drain
+     - 2.4
+     - 21.5
    * - pre-charge switch, off
      - 0.4
      - 3.0
    * - pad, ESD and bump load
-     - 0.0
+     - -0.0
      - 100.0
    * - stage-2 gate through its coupling capacitor
-     - -44.5
+     - -44.0
      - 52.3
-   * - total, R_A = 1.618 kohm
-     - 617.9
+   * - total, R_A = 1.620 kohm
+     - 617.4
      -
 
 .. list-table::
@@ -128,19 +128,19 @@ ss, 0 C, code 0
 
    * - Factor
      - At fp (2.1337 GHz)
-     - At the low-frequency crossing (703 MHz)
+     - At the low-frequency crossing (643 MHz)
    * - coupling, fb_in to the stage-1 gate
-     - 0.682 at +22.3 deg
-     - 0.461 at +50.8 deg
+     - 0.669 at +21.7 deg
+     - 0.411 at +44.5 deg
    * - stage 1 into the tank, res over the gate
-     - 5.94 at -167.4 deg
-     - 0.488 at +124.0 deg
+     - 5.88 at -165.7 deg
+     - 0.514 at +126.5 deg
    * - stage-2 coupling, gate over res
      - 0.777 at -1.0 deg
-     - 0.809 at -2.7 deg
+     - 0.815 at -2.3 deg
    * - stage 2, fb_out over its gate
-     - 2.7 at +145.0 deg
-     - 3.07 at -172.0 deg
+     - 2.7 at +144.0 deg
+     - 3.14 at -168.6 deg
    * - loop gain T
-     - 8.949
-     - 0.559
+     - 8.670
+     - 0.540
