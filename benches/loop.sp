@@ -132,6 +132,8 @@ while code < 64
   * Sweep near fp and wide
   * The corner runs step 0.7 MHz from below the series resonance, where the
   * phase turns fastest. Samples sweep 0.5 MHz steps around the prediction.
+  * Ten points a decade keep the phase step at the other crossings near 20
+  * degrees, against the 45 that the measurement resolves.
   if $sampled > 0.5
     let ratio = const.ratio0 + const.code * (const.ratio63 - const.ratio0) / 63
     let centre = const.fs * sqrt(1 + 1 / ratio)
@@ -146,7 +148,7 @@ while code < 64
   let t = v(fb_out) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t
   if $sampled < 0.5
-    ac dec 20 1e3 2e10
+    ac dec 10 1e3 2e10
     let t = v(fb_out) / v(fb_in)
     wrdata loop_wide_{$tag}.txt t
   end

@@ -41,11 +41,11 @@ let supply = v(vdd)
 if supply < 1.7
   set record = 750n
 else
-  set record = 450n
+  set record = 400n
 end
 destroy all
 save v(en) v(res) v(clk) i(vdd)
-tran 25p $record 0 25p
+tran 30p $record 0 30p
 wrdata noise_tran.txt v(en) v(res) v(clk) i(vdd)
 destroy all
 

@@ -53,9 +53,9 @@ destroy all
 save v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
 
 * Code 0 from a cold start
-* A 25 ps step lowers the carrier by about 0.9 % against the small-signal
-* crossing, alike at both codes, so the span between them moves by under 2 %.
-tran 25p $record0 0 25p
+* A 30 ps step lowers the carrier by about 1.3 % against the small-signal
+* crossing, alike at both codes, so the span between them moves by about 3 %.
+tran 30p $record0 0 30p
 wrdata startup_c00.txt v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
 destroy all
 
@@ -63,7 +63,7 @@ destroy all
 foreach pin vc0 vc1 vc2 vc3 vc4 vc5
   alter $pin dc = $high
 end
-tran 25p $record63 0 25p
+tran 30p $record63 0 30p
 wrdata startup_c63.txt v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)
 .endc
 
