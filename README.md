@@ -75,67 +75,48 @@ the row ends. The amplifier interleaves stage 1 with its one-finger replica.
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with junction areas and estimated
-wire loads); nothing is drawn or extracted yet. They were made by one `signoff run
-signoff/foretune.toml` of commit bce9f19 in a clean clone, as CI runs it, at the tt, ss (1.62 V,
-res and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for
-both, with 30 fixed-seed mismatch samples at tt for the rows that have them. Rows not met are
-listed with their reasons in `signoff/pending`.
+The rows below come from the clean-clone CI run of this commit (`bash .ci/run`, which ends
+with `signoff run` on each configuration) at the tt, ss (1.62 V, res and cap high) and ff
+(1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for both, with 30
+fixed-seed mismatch samples at tt for the rows that have them. In that run every block is
+simulated from its schematic, and the bank's schematic no longer carries estimated wiring,
+since its layout now holds the wiring. The drawn amplifier, mirror and bank pass DRC, LVS and
+extraction in their own configurations, but the locked rows are not judged on the extracted
+core in CI (see `extracted_core` in `signoff/pending`). Rows not met are listed with their
+reasons in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes | at least 3 | 2.2304 | V/V | ss temp=85 | 2.2304 | 4.0556 | missed on the schematic |
-| Tuning span from code 0 to code 63 | at least 2500 | 2811.9 | ppm | ff temp=85 | 2811.9 | 3937.6 | met on the schematic |
-| Largest loop gain at any other zero-phase crossing, 1 kHz to 20 GHz, every code (3 dB margin) | at most 0.7 | 0.51502 | V/V | ss temp=0 | 0.46324 | 0.51502 | met on the schematic |
-| Smallest bank step over the mean step, every sample | at least 0.5 | 0.79201 |  | tt sample 26 | 0.79201 | 0.80105 | met on the schematic |
-| Largest bank step over the mean step, every sample | at most 1.6 | 1.2559 |  | tt sample 13 | 1.2474 | 1.2559 | met on the schematic |
-| Codes whose frequency does not fall below the previous code's, every sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Branch-to-branch bias current mismatch, sigma | at most 1 | 0.74113 | % | tt, sigma of 30 samples | 0.74113 | 0.74113 | met on the schematic |
-| Reference and mirror outputs within 5% of settled, from the enable edge and from the supply crossing 90% during a 10 us ramp | at most 200 | 43.982 | ns | ss | 25.275 | 43.982 | met on the schematic |
-| Sustaining-stage gm at typical | at least 0 | 0.0039004 | S | tt | 0.0039004 | 0.0039004 | met on the schematic (stretch) |
-| Lowest sustaining-stage gm over corners and temperature | at least 0 | 0.0033024 | S | ss temp=85 | 0.0033024 | 0.00464 | met on the schematic (stretch) |
-| Highest sustaining-stage gm over corners and temperature | at most 1 | 0.00464 | S | ff temp=0 | 0.0033024 | 0.00464 | met on the schematic (stretch) |
-| Enable to 90% of the settled tank amplitude, worse of codes 0 and 63 | at most 500 |  | ns |  |  |  | not measured |
-| Divider-input swing in steady oscillation, share of the supply, codes 0 and 63 | at least 90 |  | % |  |  |  | not measured |
-| Tuning span measured on the running oscillator, code 0 to code 63 | at least 2500 | 3325.8 | ppm | tt | 3325.8 | 3325.8 | met on the schematic |
-| Supply current while oscillating, worse of codes 0 and 63 | at most 1.8 | 1.1763 | mA | tt | 1.1763 | 1.1763 | met on the schematic |
-| Output periods outside 1.5 +- 0.1 input periods, and missing ones, over 60 input cycles at 2.3 GHz counted at the source | at most 0 |  |  |  |  |  | not measured |
-| Model frequency against the transistors, worst of the 64 codes | at most 10 |  | ppm |  |  |  | not measured |
-| Phase noise at 100 kHz offset, Leeson estimate from .noise and the resonator Q | at most -120 | -122.4 | dBc/Hz | ff | -127.82 | -122.4 | met on the schematic (stretch) |
-| Self-checking lookup bench around the oscillator model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Router violations of the lookup's routed layout | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Released bank plate within 5% of its settled level after a change from code 32 to 31 | at most 1000 | 432.9 | ns | ss | 174.56 | 432.9 | met on the schematic |
+RESULTS_TABLE
+
+On the extracted core, which CI does not run, the loop bench gave a lowest loop gain of 2.69
+at ss, 85 C (limit 3), a span of 2322 ppm at ff, 85 C (limit 2500) and a largest other
+crossing of 0.48, from `signoff sim signoff/extracted/foretune_extracted.toml loop --corner
+ss,ff --at temp=85 --samples 0`. Both misses are open items.
 
 ![Frequency against code](doc/freq_vs_code.png)
 
-The plot above is the loop bench's table at tt and 0 C from the same run. Below, the start-up
-bench at tt and 27 C: each code starts from an operating point with `en` low and an empty
-resonator, `en` rises at 10 ns and `ready` fires the kick about 75 ns later.
+The plot above and the one below come from `make run` at tt and 27 C on the schematic. In the
+start-up bench each code starts from an operating point with `en` low and an empty resonator,
+`en` rises at 10 ns and `ready` fires the kick about 75 ns later. The amplitude regulator then
+holds the carrier near 0.3 V.
 
 ![Start-up from enable](doc/startup.png)
 
-Start-up and carrier swing are measured at tt and ff but not at ss, where the envelope is still
-rising at the end of the 700 ns record (see `signoff/pending`), so the table above has no value
-for them. These and other figures of the same run:
+Other figures of the same `make run`, schematic, tt, 27 C:
 
-| Figure | Value | Where |
-|---|---|---|
-| Start-up time, enable to 90 % | 346 to 426 ns | tt and ff, both temperatures (not measured at ss) |
-| Divider-input swing | 105 to 106 % of the supply | tt and ff, both temperatures (not measured at ss) |
-| Kick ring on `res` after `ready` | 0.64 to 1.09 mV | tt and ff, smaller of codes 0 and 63 |
-| Settled amplitude on `res` | 0.41 V (code 0), 0.28 V (code 63) | tt, 27 C |
-| Loaded Q at the oscillation frequency | 565 to 712 | every corner and temperature, lowest code |
-| gm_low_ratio, gm_high_ratio | 0.847, 1.190 | goals, limits 0.75 and 1.25 |
+| Figure | Value |
+|---|---|
+| Start-up time, enable to 90 % | 267 ns (worse of codes 0 and 63) |
+| Settled amplitude on `res` | 0.315 V (code 0), 0.287 V (code 63) |
+| Least drain-source voltage over a cycle | 164 mV (stage-1 cascode), 140 mV (stage-1 gm device) |
+| Room under the mirror at the carrier's peak | 571 mV |
+| Kick ring on `res` after `ready` | 0.68 mV |
+| Supply current while oscillating | 1.647 mA |
 
 The phase noise is a Leeson estimate from the amplifier's `.noise` at code 63, the loaded Q of
-the loop and an assumed carrier amplitude of 0.40 V on `res`. ngspice adds no device noise in
-transient, so no transient noise was run. The start-up bench's `freq_offset_ppm` (about
--1500 ppm) is dominated by the trapezoidal integration at the bench's 10 ps step, which lowers a
-transient frequency by about (w h)^2/12. The loop bench's break was compared with the closed
-loop in small signal instead (doc/design_review.rst, DR5).
+the loop, and the carrier amplitude that the same bench takes from its own closed-loop
+transient. ngspice adds no device noise in transient, so no transient noise was run. The
+gain chain at ss is tabulated in doc/gain_chain.rst, the crossed corners in
+doc/crossed_corners.rst.
 
 ## Use
 
