@@ -161,9 +161,10 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
        6.6 pF and settled with a 90 ns time constant after the pre-charge switch let go near
        0.87 V, so the stages were short of current when ``ready`` fired the kick.
      - high
-     - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb). The records at 1.62 V run to 650 ns.
-       Not done: a pre-charge of ``nb`` to its working level, a ``ready`` taken from the bias,
-       and holding the regulator at rest until ``ready``.
+     - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb); start-up at ss, 85 C, code 63 is now
+       496.8 ns in the clean-clone CI run, met with no margin. The code-63 records at 1.62 V
+       run to 750 ns. Not done: a pre-charge of ``nb`` to its working level, a ``ready`` taken
+       from the bias, and holding the regulator at rest until ``ready``.
      - startup bench at ss, 0 and 85 C, codes 0 and 63 (row startup)
    * - N2
      - The regulated carrier still reached 0.35 V at ss, 85 C, code 0, and MC, M1 and M2 spent

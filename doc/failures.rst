@@ -453,4 +453,6 @@ Fix
    outside CI only.
 Run
    The clean-clone CI runs of commits d81e5ae, a0904dc and the one after it, as printed by
-   ``.ci/run``.
+   ``.ci/run``. The last of them was green but printed 173.5 CPU-minutes (25 minutes of wall
+   time with eight simulations at once on this machine), still over the 150 allowed; the
+   budget is an open item.

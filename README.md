@@ -52,7 +52,9 @@ an AC-coupled, self-biased inverter on `res` with two buffers, loaded by the div
 ## Drawn core
 
 The amplifier, the mirror and the bank are drawn in Magic from the kit's device generators
-by one Tcl script each in `layout/`, and simulated from their extracted netlists. The bank
+by one Tcl script each in `layout/`. Each passes DRC, LVS and extraction in its own
+configuration, with one row simulated on its extracted netlist. The locked rows run on the
+schematics in CI and on the extracted core with `make extracted`. The bank
 is an 8 x 8 common-centroid array of the 63 units and one dummy inside a ring of dummy
 units, with the top plates joined by a symmetric metal4 grid. The mirror's PMOS units, their
 cascodes and the NMOS stage sources are interdigitated in rows of their own with dummies at
@@ -75,7 +77,7 @@ the row ends. The amplifier interleaves stage 1 with its one-finger replica.
 
 ## Results
 
-The rows below come from the clean-clone CI run of this commit (`bash .ci/run`, which ends
+The rows below come from the clean-clone CI run of commit 1a98e42 (`bash .ci/run`, which ends
 with `signoff run` on each configuration) at the tt, ss (1.62 V, res and cap high) and ff
 (1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for both, with 30
 fixed-seed mismatch samples at tt for the rows that have them. In that run every block is
@@ -85,7 +87,33 @@ extraction in their own configurations, but the locked rows are not judged on th
 core in CI (see `extracted_core` in `signoff/pending`). Rows not met are listed with their
 reasons in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes | at least 3 | 3.6479 | V/V | ss temp=85 | 3.6479 | 7.4374 | met on the schematic |
+| Tuning span from code 0 to code 63 | at least 2500 | 3140.9 | ppm | ff temp=85 | 3140.9 | 4216.7 | met on the schematic |
+| Largest loop gain at any other zero-phase crossing, 1 kHz to 20 GHz, every code (3 dB margin) | at most 0.7 | 0.54031 | V/V | ss temp=0 | 0.50139 | 0.54031 | met on the schematic |
+| Smallest bank step over the mean step, every sample | at least 0.5 | 0.76417 |  | tt sample 8 | 0.76417 | 0.77287 | met on the schematic |
+| Largest bank step over the mean step, every sample | at most 1.6 | 1.3055 |  | tt sample 14 | 1.2902 | 1.3055 | met on the schematic |
+| Codes whose frequency does not fall below the previous code's, every sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Branch-to-branch bias current mismatch, sigma | at most 1 | 0.35801 | % | tt, sigma of 30 samples | 0.35801 | 0.35801 | met on the schematic |
+| Reference and mirror outputs within 5% of settled, from the enable edge and from the supply crossing 90% during a 10 us ramp | at most 200 | 48.767 | ns | ss | 30.093 | 48.767 | met on the schematic |
+| Sustaining-stage gm at typical | at least 0 | 0.0043954 | S | tt | 0.0043954 | 0.0043954 | met on the schematic (stretch) |
+| Lowest sustaining-stage gm over corners and temperature | at least 0 | 0.0037652 | S | ss temp=85 | 0.0037652 | 0.0050719 | met on the schematic (stretch) |
+| Highest sustaining-stage gm over corners and temperature | at most 1 | 0.0050719 | S | ff temp=0 | 0.0037652 | 0.0050719 | met on the schematic (stretch) |
+| Enable to 90% of the settled tank amplitude, worse of codes 0 and 63 | at most 500 | 496.84 | ns | ss temp=85 | 166 | 496.84 | met on the schematic |
+| Divider-input swing in steady oscillation, share of the supply, codes 0 and 63 | at least 90 | 95.781 | % | ss temp=0 | 95.781 | 109.01 | met on the schematic |
+| Tuning span measured on the running oscillator, code 0 to code 63 | at least 2500 | 3587.2 | ppm | tt | 3587.2 | 3587.2 | met on the schematic |
+| Supply current while oscillating, worse of codes 0 and 63 | at most 1.8 | 1.6449 | mA | tt | 1.6449 | 1.6449 | met on the schematic |
+| Output periods outside 1.5 +- 0.1 input periods, and missing ones, over 60 input cycles at 2.3 GHz counted at the source | at most 0 |  |  |  |  |  | not measured |
+| Model frequency against the transistors, worst of the 64 codes | at most 10 |  | ppm |  |  |  | not measured |
+| Phase noise at 100 kHz offset, Leeson estimate from .noise and the resonator Q | at most -120 | -120.93 | dBc/Hz | ff | -124.34 | -120.93 | met on the schematic (stretch) |
+| Self-checking lookup bench around the oscillator model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Router violations of the lookup's routed layout | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Released bank plate within 5% of its settled level after a change from code 32 to 31 | at most 1000 | 442.35 | ns | ss | 160.58 | 442.35 | met on the schematic |
+| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes, every mismatch sample | at least 3 | 4.0334 | V/V | tt sample 25 | 4.0334 | 7.5566 | met on the schematic |
 
 On the extracted core, which CI does not run, the loop bench gave a lowest loop gain of 2.69
 at ss, 85 C (limit 3), a span of 2322 ppm at ff, 85 C (limit 2500) and a largest other
@@ -137,11 +165,12 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | Draws the amplifier, mirror and bank into build/layout/ |
+| `make extracted` | Runs every locked row on the extracted core, outside CI (several CPU-hours) |
 | `make plots` | Copies the plots of the last `make run` into doc/ |
 | `make gain-chain` | Tabulates the loop's gain chain at ss into doc/gain_chain.rst |
 
 The configurations are `signoff/foretune.toml` (kind models: every row of the specification,
-with the drawn blocks simulated from their extraction) and one configuration of kind analog
+on the schematics) and one configuration of kind analog
 for each drawn block (`foretune_amp`, `foretune_mirror`, `foretune_bank`), with its DRC, LVS
 and one row on the block alone. The rows of the block configurations are the project's, so
 signoff notes that their limits are not locked. `signoff/crossed/` holds a configuration of
