@@ -6,11 +6,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout signoff extracted plots gain-chain clean
+.PHONY: run test pytest layout signoff plots gain-chain clean
 
-# Simulate the schematic at typical and plot frequency against code and start-up
-run:
-	signoff sim signoff/foretune.toml loop startup --corner tt --at temp=27 --samples 0 --schematic --out $(RUN)
+# Simulate the drawn core at typical and plot frequency against code and start-up
+run: layout
+	signoff sim signoff/foretune.toml loop startup --corner tt --at temp=27 --samples 0 --out $(RUN)
 	$(PYTHON) -m foretune plot $(RUN)/spec/loop/tt_temp_27.0 $(RUN)/freq_vs_code.png
 	$(PYTHON) -m foretune plot-startup $(RUN)/spec/startup/tt_temp_27.0 $(RUN)/startup.png
 
@@ -33,10 +33,6 @@ signoff: layout
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
-
-# Every locked row on the extracted core, outside CI (several CPU-hours)
-extracted: layout
-	signoff run signoff/extracted/foretune_extracted.toml
 
 # Refresh the committed plots from a finished make run
 plots:

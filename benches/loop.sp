@@ -61,60 +61,27 @@ let sample = v(mm_flag)
 set sampled = $&sample
 setplot const
 
-* Mismatch samples judge the steps only, so they skip the wide sweep
+* Mismatch samples judge the steps and the gain only, so they skip the wide sweep
 if $sampled > 0.5
   echo wide sweep left out in this mismatch sample > loop_fine_only.txt
 end
 
-* Place the samples' sweeps from the two end codes
-* Each sample finds fp at codes 0 and 63 in 2 MHz steps, where 1/T turns
-* real, then predicts every code from Ct/Cm = 1/((fp/fs)^2 - 1), which is
-* linear in the code for equal units. Each code then needs one short sweep
-* of 0.5 MHz steps, since every ac also solves a fresh operating point.
-let fs = 2.1e9
-let ends = vector(2)
-let ends[0] = 2.128e9
-let ends[1] = 2.128e9
-if $sampled > 0.5
-  let end = 0
-  while end < 2
-    foreach pin vc0 vc1 vc2 vc3 vc4 vc5
-      if end > 0
-        alter $pin dc = $high
-      else
-        alter $pin dc = 0
-      end
-    end
-    ac lin 12 2.117e9 2.139e9
-    let y = v(fb_in) / v(fb_out)
-    let k = 0
-    let found = -1
-    while k < 11
-      if (found lt 0) and (real(y[k]) gt 0) and (imag(y[k]) * imag(y[k+1]) le 0)
-        let found = k
-      end
-      let k = k + 1
-    end
-    if found lt 0
-      echo "error: end code $&const.end has no crossing from 2.117 to 2.139 GHz" > loop_error_end{$&const.end}.txt
-    else
-      let share = imag(y[found]) / (imag(y[found]) - imag(y[found+1]))
-      let const.ends[const.end] = real(frequency[found]) + share * 2e6
-    end
-    destroy
-    setplot const
-    let end = end + 1
-  end
-end
-setplot const
-let ratio0 = 1 / ((ends[0] / fs)^2 - 1)
-let ratio63 = 1 / ((ends[1] / fs)^2 - 1)
-
-let code = 0
-while code < 64
+* Codes simulated: code 0, each bit alone, bit 5 with each other bit, two checks
+* The bank's bits are separate branches from res to ground, held off the
+* amplifier's operating point by their capacitors. So 1/H, H = v(res)/v(fb_in),
+* is that of code 0 plus one change per set bit, and T moves with H along one
+* line at each frequency. In the drawn bank a released plate couples to its
+* neighbours, and bit 5's checkerboard is the only neighbour that the other
+* bits' units have, so each pair with bit 5 adds its own interaction (up to
+* 38 ppm at code 63 at tt). The post composes the other 50 codes so and holds
+* codes 31 (the lower bits alone) and 63, simulated in full, to the
+* composition. Every ac solves a fresh operating point, which is what this
+* saves.
+echo basis 0 1 2 4 8 16 32 pairs 33 34 36 40 48 checks 31 63 > loop_composed.txt
+foreach code 0 1 2 4 8 16 32 33 34 36 40 48 31 63
 
   * Set the code pins
-  let rest = code
+  let rest = $code
   foreach pin vc0 vc1 vc2 vc3 vc4 vc5
     if rest % 2
       alter $pin dc = $high
@@ -123,39 +90,29 @@ while code < 64
     end
     let rest = floor(rest / 2)
   end
-  if code < 10
-    set tag = "0$&code"
+  if $code < 10
+    set tag = "0$code"
   else
-    set tag = "$&code"
+    set tag = "$code"
   end
 
   * Sweep near fp and wide
-  * The corner runs step 0.7 MHz from below the series resonance, where the
-  * phase turns fastest. Samples sweep 0.5 MHz steps around the prediction.
-  * Ten points a decade keep the phase step at the other crossings near 20
-  * degrees, against the 45 that the measurement resolves.
-  if $sampled > 0.5
-    let ratio = const.ratio0 + const.code * (const.ratio63 - const.ratio0) / 63
-    let centre = const.fs * sqrt(1 + 1 / ratio)
-    let sweep_from = centre - 1.5e6
-    let sweep_to = centre + 1.5e6
-    set sweep_from = $&sweep_from
-    set sweep_to = $&sweep_to
-    ac lin 7 $sweep_from $sweep_to
-  else
-    ac lin 79 2.095e9 2.1496e9
-  end
+  * Steps of 0.5 MHz from below the series resonance to above code 0's fp;
+  * the crossing is found from 1/T, which is nearly straight there. Ten points
+  * a decade keep the phase step at the other crossings near 20 degrees,
+  * against the 45 that the measurement resolves.
+  ac lin 111 2.095e9 2.15e9
   let t = v(fb_out) / v(fb_in)
-  wrdata loop_fine_{$tag}.txt t
+  let h = v(res) / v(fb_in)
+  wrdata loop_fine_{$tag}.txt t h
   if $sampled < 0.5
     ac dec 10 1e3 2e10
     let t = v(fb_out) / v(fb_in)
-    wrdata loop_wide_{$tag}.txt t
+    let h = v(res) / v(fb_in)
+    wrdata loop_wide_{$tag}.txt t h
   end
   destroy all
   setplot const
-
-  let code = code + 1
 end
 .endc
 

@@ -35,13 +35,18 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the closed loop to its settled amplitude
-* The record is longer at 1.62 V, where code 63 settles last.
+* The drawn core's code-63 envelope settles near 0.8 us at 1.62 V and by
+* 0.5 us at 1.8 V, and the record leaves its last fifth settled.
 op
 let supply = v(vdd)
 if supply < 1.7
-  set record = 750n
+  set record = 1000n
 else
-  set record = 400n
+  if supply < 1.9
+    set record = 600n
+  else
+    set record = 400n
+  end
 end
 destroy all
 save v(en) v(res) v(clk) i(vdd)

@@ -36,18 +36,23 @@ set wr_singlescale
 set wr_vecnames
 
 * Read the supply for the code pins
-* At 1.62 V the code-63 envelope creeps to its regulated level with a time
-* constant near 100 ns, so its record there runs to 750 ns to leave a settled
-* last fifth for the check. Every other record settles within 450 to 500 ns.
+* Records run until the envelope has settled for its last fifth. The drawn
+* core starts later than its schematic: at 1.62 V (ss, 85 C) the code-63
+* envelope settles near 0.8 us and code 0 near 0.55 us.
 op
 let supply = v(vdd)
 set high = $&supply
 if supply < 1.7
-  set record0 = 500n
-  set record63 = 750n
+  set record0 = 700n
+  set record63 = 1000n
 else
-  set record0 = 450n
-  set record63 = 450n
+  if supply < 1.9
+    set record0 = 600n
+    set record63 = 600n
+  else
+    set record0 = 450n
+    set record63 = 450n
+  end
 end
 destroy all
 save v(en) v(res) v(clk) i(vdd) v(xosc.ready) v(xosc.xamp.dx) v(xosc.s1)

@@ -7,7 +7,9 @@ high passives, and fast transistors with high supply and low passives. This page
 short benches at twelve crossings of those ranges that the locked corners leave out. Every
 figure comes from the schematic, through ``signoff sim`` of
 ``signoff/crossed/foretune_crossed.toml``. These runs are outside CI, which reads only
-``signoff/*.toml``, and the locked corners are not changed.
+``signoff/*.toml``, and the locked corners are not changed. They were made on the schematic of
+commit d81e5ae and were not repeated after the pre-charge switch became a pfet and Ccn was
+halved.
 
 Crossings
 ---------

@@ -152,19 +152,24 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - CI needed about 330 CPU-minutes.
      - high
      - The loop's crossing is refined on 1/T, which places a resonance within 0.01 ppm from
-       steps of 0.8 MHz, so the corner runs sweep 111 points in 0.5 MHz steps and the samples
-       31 points in 1 MHz steps, with no wide sweep. The start-up transients run 0.5 us in
-       20 ps steps.
-     - CI time printed by ``.ci/run``; tests of the refinement on synthetic resonances
+       steps of 0.8 MHz, so every run sweeps 111 points in 0.5 MHz steps. Each run simulates
+       code 0, each bit alone, bit 5 with each other bit, and codes 31 and 63, and composes
+       the other 50 codes from the bank's admittance, which is additive on ``res``; the two
+       full codes must agree with their composition within 0.4 ppm. The start-up and noise
+       transients run in 30 ps steps, with records set by the supply.
+     - CI time printed by ``.ci/run``; tests of the refinement and of the composition on
+       synthetic loops
    * - N1
      - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried
        6.6 pF and settled with a 90 ns time constant after the pre-charge switch let go near
        0.87 V, so the stages were short of current when ``ready`` fired the kick.
      - high
-     - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb); start-up at ss, 85 C, code 63 is now
-       496.8 ns in the clean-clone CI run, met with no margin. The code-63 records at 1.62 V
-       run to 750 ns. Not done: a pre-charge of ``nb`` to its working level, a ``ready`` taken
-       from the bias, and holding the regulator at rest until ``ready``.
+     - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb), the pre-charge switch made a pfet
+       so that ``nb`` follows ``res`` instead of stopping a threshold below its gate, and Ccn
+       halved to 1 pF. On the schematic at ss, 85 C, code 63 start-up fell from about 505 to
+       405 ns. On the extracted core it is 566 ns, still missed. On the schematic a ``ready``
+       timer half as long changed nothing, because the stages' bias, not the kick, holds the loop back for
+       about 100 ns after ``ready``. Not done: holding the regulator at rest until ``ready``.
      - startup bench at ss, 0 and 85 C, codes 0 and 63 (row startup)
    * - N2
      - The regulated carrier still reached 0.35 V at ss, 85 C, code 0, and MC, M1 and M2 spent
@@ -239,3 +244,31 @@ runs named beside it, not by a second review; the table lists what those runs sh
      - Once drawn, each plate carries about 2.2 fF to ground, which cut the span at ff, 85 C to
        2249 ppm with the 1.8 um unit.
      - loop bench (span), the bank's own configuration (bank_span)
+
+Changes made while drawing the core
+-----------------------------------
+
+The drawn blocks changed the circuit in the points below, each checked by the runs beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Checked by
+   * - Every MIM in the amplifier has its gate side (``g1``, ``g2``, ``gq``) on the top plate.
+     - The bottom plate picks up capacitance to the substrate and to the metal below, which
+       divides the coupling.
+     - loop bench on the extracted core; the amplifier's LVS
+   * - The 17 cascodes of ``i1`` are one 17-finger device with shared stripes.
+     - Separate drain stripes and a long trunk put 57.8 fF of wiring and 40 um2 of junction on
+       ``res``.
+     - loop bench (span), the mirror's own configuration (stage_mismatch, LVS)
+   * - The pre-charge switch on ``nb`` is a pfet gated by ``ready``, and Ccn is 1 pF.
+     - The nfet left ``nb`` 0.2 V short, and the cascode bias chain took about 200 ns to settle
+       at ss, 85 C (N1).
+     - startup bench
+   * - The bank's switch drains carry metal1 on their middle half only, with paired vias.
+     - The drain's metal1 beside the grounded sources put 1.0 fF on each plate.
+     - bank configuration (bank_span), loop bench (span), codestep bench

@@ -108,6 +108,32 @@ Fix
 Run
    ``signoff sim signoff/foretune.toml loop --corner tt``, timed.
 
+Bits of the drawn bank that do not add
+--------------------------------------
+
+Symptom
+   The loop bench composed codes from code 0 and the six single bits, and held codes 31 and
+   63, simulated in full, to the composition. On the schematic both agreed to within
+   0.0001 ppm; on the extracted core the composed code 63 crossed 37.6 ppm low with 1 % less
+   gain, and code 31 0.2 ppm low, at tt.
+Cause
+   First, T = v(fb_out)/v(fb_in) is not linear in the bank's admittance, because a small path
+   from the stage-1 gate to stage 2 misses ``res`` (through the shared bias node ``nb``).
+   The response H = v(res)/v(fb_in) is, since the bank is a one-port on ``res``, and T lies on
+   a straight line against H at each frequency. Second, in the drawn bank a released plate
+   couples to its neighbours' plates (about 0.11 fF to each), and bit 5's checkerboard is the
+   only neighbour of every other bit's units. So setting bit 5 with any other bit moves ``res``
+   by less than the two bits apart, 8.4 fF of coupling in all.
+Fix
+   The bench writes H beside T, composes 1/H and places T on its fitted line, and simulates
+   bit 5 with each other bit as well, so that each pair's interaction is added. Code 63 then
+   agreed to within 0.003 ppm and code 31 to within 0.2 ppm at tt on the extracted core. The
+   post refuses a run whose checks differ by more than 0.4 ppm or 0.1 % of gain.
+Run
+   ``signoff sim signoff/foretune.toml loop --corner tt --samples 0`` on the schematic and on
+   the extracted core, and a run with every pair of bits, whose checks differed by at most
+   0.17 ppm.
+
 Bank followers shorted by their own switches
 --------------------------------------------
 
@@ -421,18 +447,104 @@ Loop gain and span lost on the extracted core
 Symptom
    With the amplifier, mirror and bank simulated from their extracted layouts, the loop bench
    gave ``gain_min`` 2.69 at ss, 85 C (3.65 on the schematic) and ``span_ppm`` 2322 at ff,
-   85 C (about 2700 on the schematic with the bank's drawn parasitics estimated).
+   85 C (3141 on the schematic).
 Cause
-   Not broken down yet. The extraction adds 23 fF on the stage-1 gate ``g1`` (the coupling
-   divider), 17 fF on ``fb_out`` (the stage-2 load pole) and 30 fF on ``res``, besides each
-   bank plate's 2.2 fF, and every finger and dummy of the drawn core becomes its own device.
+   Taking one block at a time from its layout, the amplifier cost 23 % of the loop gain at
+   ss, 85 C (2.82), the bank 8 % (3.37) and the mirror none (3.80); the bank cost 18 % of the
+   span at ff, 85 C (2578 ppm), the mirror 8 % (2888) and the amplifier 3 % (3043). Removing
+   the amplifier's extracted wiring one net group at a time gave back 11 % on ``g1``, 9 % on
+   ``fb_out`` and ``d2``, 7 % each on ``g2`` and on ``s1``/``s2``, and 4 % each on ``dx`` and on
+   ``ib``/``nb``; with none left the gain was the schematic's, so the fingers drawn as separate
+   devices cost nothing. In the bank each released plate carried 2.2 fF to AC ground, 1.0 fF
+   of it from the switch's shared drain running beside its grounded sources, 0.6 fF from the
+   MIM's own bottom plate, and the top net 30 fF of grid.
 Fix
-   None yet. The rows stay listed under ``extracted_core`` in ``signoff/pending``. The gain
-   chain of the extracted core, like the schematic's in the page on the gain chain, is the
-   next step.
+   Three attempts on the circuit, each on the extracted core at ss and ff, 85 C:
+
+   1. A stage-2 load 20 % larger (R2 3.0 um long). The gain at ss, 85 C stayed 2.68, since
+      stage 2 there works into its output pole with little headroom, and the low-frequency
+      crossing rose to 0.52.
+   2. A 2.2 um bank unit. The span at ff, 85 C reached 2787 ppm, but the gain at ss, 85 C fell
+      to 2.26, because the code-63 tank carries more capacitance and switch loss.
+   3. A coupling resistor 26 % longer (Rc 2.2 um). The gain rose to 2.76, the low-frequency
+      crossing to 0.53 at ss, 0 C.
+
+   None was kept. The layouts were then redrawn for less wiring capacitance, each block in
+   its own configuration: the amplifier with each gate node on its MIM's top plate, shallow
+   gate bars fed from one end, no gate vias over the drains and drain contacts near their
+   bars (gain 2.82 to 3.07 with the amplifier alone extracted); the mirror as in the entry
+   below (span 2888 to 3057 with the mirror alone); and the bank with its drains' metal1 on
+   the middle half and a slimmer follower pad (span 2578 to 2633 with the bank alone). With
+   all three extracted, the gain at ss, 85 C is 3.02 and the span at ff, 85 C 2502 ppm. Both
+   rows are met, with none of the 15 % margin aimed for.
 Run
-   ``signoff sim signoff/extracted/foretune_extracted.toml loop --corner ss,ff --at temp=85
-   --samples 0``.
+   ``signoff sim signoff/foretune.toml loop --corner ss,ff --at temp=85 --samples 0`` for each
+   attempt, the same on scratch configurations with one block's layout key each, and the
+   loop deck rerun with the amplifier's wiring capacitances of one net group removed from
+   its extracted netlist.
+
+Mirror output loaded by its own wiring
+--------------------------------------
+
+Symptom
+   With only the mirror taken from its extracted layout, the span at ff, 85 C fell from about
+   3141 to 2888 ppm, because ``i1`` is wired to ``res``.
+Cause
+   The 17 cascodes of ``i1`` each had a drain stripe of their own, so ``i1`` carried 17 whole
+   drain junctions (40 um2) and a metal3 trunk about 100 um long beside ``vbn`` and over the
+   supply. The extracted net ``i1`` held 57.8 fF of wiring.
+Fix
+   The 17 cascodes are one 17-finger device at the end of the cascode row, with a dummy on
+   each side, so neighbouring fingers share their stripes (21.5 um2 of drain junction). The
+   trunk spans only that device, the boost switch sits beside it, and ``i1`` has an empty
+   track beside it. Its wiring came to 30 fF, the span with the mirror extracted to
+   3057 ppm at ff, 85 C and the loop gain at ss, 85 C rose from 3.80 to 3.93.
+Run
+   ``signoff sim`` of the loop bench at ff and ss, 85 C on a scratch configuration with only
+   the mirror's layout key, and ``signoff run signoff/foretune_mirror.toml``.
+
+Divider-input swing short at ss, 0 C on the extracted core
+---------------------------------------------------------
+
+Symptom
+   ``startup.swing_pct`` 75.7 % at ss, 0 C (limit 90 %) in the first run of every row on the
+   extracted core, at code 63.
+Cause
+   The regulated carrier at code 63 came to 0.21 V there (0.23 V on the schematic). The
+   squarer's first inverter sits under an 8 um header pfet whose drop moved its switching
+   point below that of the buffer it drives, so with so small a carrier the buffer saw an
+   offset swing and ``clk`` never reached the rails.
+Fix
+   The header is 24 um wide. Driven by a 2.1 GHz sine on ``res`` at ss, 0 C, ``clk`` swings
+   101 % of the supply at 0.206 V and 86 % at 0.18 V (78 % and 58 % with the 8 um header).
+   An extra inverter stage gave about the same and was not kept.
+Run
+   ``signoff run signoff/foretune.toml`` on the extracted core, then a squarer deck (the
+   squarer and the divider input load, driven by a sine) at ss, 0 C for each variant.
+
+Start-up at ss still over 500 ns on the extracted core
+------------------------------------------------------
+
+Symptom
+   ``startup.time_ns`` 565 ns at ss, 85 C and 507 ns at ss, 0 C, code 63, on the extracted
+   core (limit 500 ns). On the schematic the same corner gave about 505 ns.
+Cause
+   After ``ready`` the carrier falls to a few millivolts before it grows, for about 100 ns at
+   ss, because ``nb`` and ``ib`` still settle through Mr1, Rb and Rx: the nfet pre-charge
+   switch stopped a threshold below its gate and left ``nb`` 0.2 V short, and Ccn held 2 pF on
+   ``ib``. The extracted wiring then lowers the loop gain, which slows the growth.
+Fix
+   Three attempts, on the schematic at ss, 85 C, code 63, each a start-up transient: a pfet
+   pre-charge switch gated by ``ready`` (about 425 ns against 505), the pfet with Ccn halved
+   to 1 pF (405 ns), and then a ``ready`` timer half as long (405 ns, no change, since the
+   bias, not the kick, holds the loop back). The pfet and the 1 pF Ccn are kept. On the
+   extracted core the row is still missed, by 13 % at ss, 85 C, and stands in
+   ``signoff/pending``. Doubling the kick capacitor, which earlier gained about 70 ns, would
+   cost about 6 % of the loop gain at ss, 85 C, which has none to spare.
+Run
+   ``signoff sim signoff/foretune.toml startup --corner ss --at temp=85`` on the extracted
+   core, the start-up deck on the schematic for each attempt, and ``signoff run
+   signoff/foretune.toml``.
 
 CI at the edge of its CPU budget
 --------------------------------
@@ -441,18 +553,22 @@ Symptom
    The first clean-clone CI run of the reworked circuit printed 175 CPU-minutes (with other
    simulations sharing the machine), and the second 149.5 CPU-minutes before it had reached the
    block configurations, against 150. The loop bench took 76 CPU-minutes of it (52 in the 30
-   mismatch samples, each solving 66 operating points) and the start-up bench about 50.
+   mismatch samples, each solving 66 operating points) and the start-up bench about 50. The
+   green run of commit 1a98e42 printed 173.5 CPU-minutes, and the extracted core, which CI
+   then did not run, took two to three times as long in every bench.
 Cause
-   Every ac in the loop bench solves a fresh operating point with gmin stepping, so a sample's
-   time goes into its 64 codes' operating points rather than its frequency points; and the
-   start-up transients at 1.62 V need long records.
+   Every ac in the loop bench solves a fresh operating point with gmin stepping, and the kit's
+   models cost about 19 s of parsing in every run, so a run's time goes into operating points
+   and set-up rather than frequency points. The start-up transients at 1.62 V need long
+   records.
 Fix
-   The samples sweep 7 points around a predicted fp, the corner runs' wide sweeps take ten
-   points a decade (the largest phase step at any other crossing was 10 degrees at twenty),
-   and the start-up and noise transients run in 30 ps steps. The extracted core is simulated
-   outside CI only.
+   The loop bench simulates 14 codes in each run (code 0, the six single bits, bit 5 with each
+   other bit, and the checks 31 and 63) and composes the other 50 from them, as in the entry
+   on the drawn bank's bits. A run on the extracted core takes about 45 s instead of 240 s.
+   The start-up and noise transients run in 30 ps steps, with records set by the supply, and
+   the wide sweeps take ten points a decade. With the extracted core in CI, a sign-off of
+   ``signoff/foretune.toml`` on this machine's eight cores took 128 CPU-minutes, 82 of them in
+   the start-up bench, 26 in the loop bench and 19 in the noise bench.
 Run
-   The clean-clone CI runs of commits d81e5ae, a0904dc and the one after it, as printed by
-   ``.ci/run``. The last of them was green but printed 173.5 CPU-minutes (25 minutes of wall
-   time with eight simulations at once on this machine), still over the 150 allowed; the
-   budget is an open item.
+   The clean-clone CI runs of commits d81e5ae, a0904dc and 1a98e42 as printed by ``.ci/run``,
+   and ``signoff run signoff/foretune.toml`` on the extracted core, timed.

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import note
-from .wrdata import MeasureError, complex_vector, read
+from .wrdata import MeasureError, complex_vector, named_complex, read
 
 CODES = 64
 RESOLVED_STEP = np.radians(45.0)
@@ -186,16 +186,141 @@ def write_csv(path, mains):
             stream.write(f"{code},{main.frequency:.12g},{main.gain:.8g},{main.slope:.8g},{main.qloaded:.8g}\n")
 
 
+COMPOSED_NAME = "loop_composed.txt"
+BASIS = (0, 1, 2, 4, 8, 16, 32)
+
+# A check code simulated in full must agree with its composition this closely
+# 0.4 ppm is 1 % of the least mean step that the span limit allows (2500 ppm
+# over 63 steps). The schematic's bits add exactly; in the drawn bank the
+# plates of neighbouring units couple, which moved code 31 by 0.2 ppm at tt.
+CHECK_PPM = 0.4
+CHECK_GAIN_REL = 1e-3
+
+
+def read_plan(folder):
+    # The deck names the codes it simulated: code 0 and each bit alone, pairs of bits, checks
+    path = os.path.join(folder, COMPOSED_NAME)
+    if not os.path.isfile(path):
+        return None
+    with open(path, encoding="ascii", errors="replace") as stream:
+        words = stream.read().split()
+    shown = " ".join(words[:40])
+    if words[:1] != ["basis"] or "checks" not in words:
+        raise MeasureError(f"{COMPOSED_NAME}: expected 'basis ... [pairs ...] checks ...', read {shown!r}")
+    groups = {"basis": [], "pairs": [], "checks": []}
+    group = None
+    for word in words:
+        if word in groups:
+            group = word
+            continue
+        try:
+            groups[group].append(int(word))
+        except ValueError:
+            raise MeasureError(f"{COMPOSED_NAME}: codes must be integers, read {shown!r}") from None
+    basis, pairs, checks = (tuple(groups[name]) for name in ("basis", "pairs", "checks"))
+    if basis != BASIS:
+        raise MeasureError(f"{COMPOSED_NAME}: basis {' '.join(map(str, basis))}, expected "
+                           f"{' '.join(map(str, BASIS))}")
+    if any(bin(code).count("1") != 2 or not 0 <= code < CODES for code in pairs):
+        raise MeasureError(f"{COMPOSED_NAME}: pairs must be codes of two bits, read {' '.join(map(str, pairs))}")
+    if not checks or any(code in basis + pairs or not 0 <= code < CODES for code in checks):
+        raise MeasureError(f"{COMPOSED_NAME}: checks must be codes outside the basis and pairs, read "
+                           f"{' '.join(map(str, checks)) or 'none'}")
+    return basis + pairs, checks
+
+
+def _same_grid(label, freq, grid, grid_label):
+    if len(freq) != len(grid) or not np.allclose(freq, grid, rtol=1e-9, atol=0):
+        raise MeasureError(f"{label}: {len(freq)} points from {freq[0]:.4e} to {freq[-1]:.4e} Hz, unlike "
+                           f"{grid_label} ({len(grid)} points from {grid[0]:.4e} to {grid[-1]:.4e} Hz)")
+
+
+def compose(sweeps, response, code):
+    # 1/H of code 0, plus the change that each set bit makes, plus each pair's interaction
+    # H = v(res)/v(fb_in): the bank is a one-port on res, so 1/H is linear in its
+    # admittance. Bits add alone in the schematic; in the drawn bank a released
+    # plate couples to its neighbours, so a pair of bits moves 1/H by more than
+    # the two bits apart, and each simulated pair adds that interaction.
+    # T = v(fb_out)/v(fb_in) is a + b H at each frequency, with a the small path
+    # that bypasses res (through the shared bias node), fitted through the
+    # simulated changes from code 0.
+    inverse = 1.0 / response[0]
+    single = {bit: 1.0 / response[1 << bit] - inverse for bit in range(6)}
+    total = inverse.copy()
+    bits = [bit for bit in range(6) if code >> bit & 1]
+    for bit in bits:
+        total += single[bit]
+    for first in bits:
+        for second in bits:
+            pair = 1 << first | 1 << second
+            if first < second and pair in response:
+                total += 1.0 / response[pair] - inverse - single[first] - single[second]
+    return sweeps[0] + line_slope(sweeps, response) * (1.0 / total - response[0])
+
+
+def line_slope(sweeps, response):
+    # Least-squares slope of T against H through code 0, at each frequency
+    moved = [code for code in response if code and code in sweeps]
+    d_t = np.array([sweeps[code] - sweeps[0] for code in moved])
+    d_h = np.array([response[code] - response[0] for code in moved])
+    power = np.sum(np.abs(d_h) ** 2, axis=0)
+    cross = np.sum(np.conj(d_h) * d_t, axis=0)
+    return np.divide(cross, power, out=np.zeros_like(cross), where=power > 0)
+
+
+def load_sweeps(folder, kinds, codes, shared):
+    # Each simulated code's sweeps; wide ones on code 0's grid, fine ones too where shared
+    # A file cut at a line boundary still parses, so its grid is what shows it.
+    grids = {kind: {} for kind in kinds}
+    sweeps = {kind: {} for kind in kinds}
+    responses = {kind: {} for kind in kinds}
+    for kind in kinds:
+        for code in codes:
+            table = read(os.path.join(folder, f"loop_{kind}_{code:02d}.txt"))
+            freq, label = table.scale, table.label
+            if (kind == "wide" or shared) and grids[kind]:
+                _same_grid(label, freq, grids[kind][codes[0]], f"loop_{kind}_{codes[0]:02d}.txt")
+            grids[kind][code] = freq
+            sweeps[kind][code] = complex_vector(table)
+            if shared:
+                responses[kind][code] = named_complex(table, "h")
+    return grids, sweeps, responses
+
+
+def check_composition(grids, sweeps, responses, direct, checks, kinds):
+    # Hold each check code, simulated in full, to its composition
+    lines = []
+    for code in checks:
+        label = f"loop_fine_{code:02d}.txt"
+        try:
+            simulated, _ = main_crossing(grids["fine"][code], direct["fine"][code])
+            composed, _ = main_crossing(grids["fine"][0], compose(sweeps["fine"], responses["fine"], code))
+        except MeasureError as error:
+            raise MeasureError(f"{label}: {error}") from None
+        shift = (composed.frequency / simulated.frequency - 1) * 1e6
+        gain = composed.gain / simulated.gain - 1
+        if abs(shift) > CHECK_PPM or abs(gain) > CHECK_GAIN_REL:
+            raise MeasureError(f"code {code} simulated in full crosses at {simulated.frequency:.9e} Hz with gain "
+                               f"{simulated.gain:.5g}, its composition from code 0, the single bits and the pairs at "
+                               f"{composed.frequency:.9e} Hz ({shift:+.3f} ppm) with gain {composed.gain:.5g} "
+                               f"({gain * 100:+.3f} %): the bits do not add on res")
+        line = f"code {code}: composition {shift:+.4f} ppm, gain {gain * 100:+.4f} %"
+        if "wide" in kinds:
+            direct_t = direct["wide"][code]
+            error = np.abs(compose(sweeps["wide"], responses["wide"], code) - direct_t) / np.maximum(np.abs(direct_t), 1e-3)
+            worst = int(np.argmax(error))
+            if error[worst] > CHECK_GAIN_REL:
+                raise MeasureError(f"loop_wide_{code:02d}.txt: composition differs by {error[worst] * 100:.3f} % "
+                                   f"at {grids['wide'][0][worst]:.4e} Hz: the bits do not add on res")
+            line += f", wide sweep within {error[worst] * 100:.4f} %"
+        lines.append(line)
+    return lines
+
+
 def measure(folder):
     # Mismatch samples sweep near fp only, and say so in a marker file
     fine_only = os.path.isfile(os.path.join(folder, FINE_ONLY_NAME))
     kinds = ("fine",) if fine_only else ("fine", "wide")
-    if fine_only:
-        strays = [code for code in range(CODES)
-                  if os.path.isfile(os.path.join(folder, f"loop_wide_{code:02d}.txt"))]
-        if strays:
-            raise MeasureError(f"{FINE_ONLY_NAME} is present, yet wide sweeps exist for codes "
-                               f"{' '.join(str(code) for code in strays[:4])}")
 
     # Refuse a run whose deck could not place a sweep
     errors = sorted(name for name in os.listdir(folder) if name.startswith("loop_error_"))
@@ -204,20 +329,51 @@ def measure(folder):
             first = stream.read().strip()
         raise MeasureError(f"{len(errors)} sweeps could not be placed, first {errors[0]}: {first}")
 
-    # Check every code is there
-    names = [f"loop_{kind}_{code:02d}.txt" for code in range(CODES) for kind in kinds]
+    # Every code simulated, or code 0, the single bits and the checks
+    plan = read_plan(folder)
+    simulated = sorted(plan[0] + plan[1]) if plan else list(range(CODES))
+    if fine_only:
+        strays = [code for code in range(CODES)
+                  if os.path.isfile(os.path.join(folder, f"loop_wide_{code:02d}.txt"))]
+        if strays:
+            raise MeasureError(f"{FINE_ONLY_NAME} is present, yet wide sweeps exist for codes "
+                               f"{' '.join(str(code) for code in strays[:4])}")
+    if plan:
+        strays = [f"loop_{kind}_{code:02d}.txt" for code in range(CODES) for kind in ("fine", "wide")
+                  if code not in simulated and os.path.isfile(os.path.join(folder, f"loop_{kind}_{code:02d}.txt"))]
+        if strays:
+            raise MeasureError(f"{COMPOSED_NAME} names the codes simulated, yet {strays[0]} is present too")
+    names = [f"loop_{kind}_{code:02d}.txt" for code in simulated for kind in kinds]
     missing = [name for name in names if not os.path.isfile(os.path.join(folder, name))]
     if missing:
         shown = ", ".join(missing[:4]) + (", ..." if len(missing) > 4 else "")
         raise MeasureError(f"missing {len(missing)} of {len(names)} sweep files in {folder}: {shown}")
 
+    grids, sweeps, responses = load_sweeps(folder, kinds, simulated, shared=plan is not None)
+    checked = []
+    if plan:
+        # Compose from the basis alone, so that the checks stay independent of it
+        direct = sweeps
+        sweeps = {kind: {code: direct[kind][code] for code in plan[0]} for kind in kinds}
+        responses = {kind: {code: responses[kind][code] for code in plan[0]} for kind in kinds}
+        checked = check_composition(grids, sweeps, responses, direct, plan[1], kinds)
+        for kind in kinds:
+            sweeps[kind].update({code: direct[kind][code] for code in plan[1]})
+
     mains = []
     several = []
     worst = None
-    grid = None
     for code in range(CODES):
+        # Simulated codes stand as run, the rest are composed
+        label = f"loop_fine_{code:02d}.txt" if code in simulated else f"code {code} composed"
+        fine_f = grids["fine"][code if code in simulated else 0]
+        fine_t = sweeps["fine"][code] if code in simulated else compose(sweeps["fine"], responses["fine"], code)
+
         # Find the main crossing in the fine sweep
-        main, fine_f, fine_t, count = fine_crossing(os.path.join(folder, f"loop_fine_{code:02d}.txt"))
+        try:
+            main, count = main_crossing(fine_f, fine_t)
+        except MeasureError as error:
+            raise MeasureError(f"{label}: {error}") from None
         mains.append(main)
         if count > 1:
             several.append(code)
@@ -225,21 +381,13 @@ def measure(folder):
         if fine_only:
             continue
 
-        # Hold each wide sweep to code 0's grid
-        # A file cut at a line boundary still parses, so its grid is what shows it.
-        wide_f, wide_t, label = read_sweep(os.path.join(folder, f"loop_wide_{code:02d}.txt"))
-        shape = (len(wide_f), wide_f[0], wide_f[-1])
-        if grid is None:
-            grid = shape
-        elif shape[0] != grid[0] or not np.allclose(shape[1:], grid[1:], rtol=1e-9, atol=0):
-            raise MeasureError(f"{label}: {shape[0]} points from {shape[1]:.4e} to {shape[2]:.4e} Hz, unlike "
-                               f"loop_wide_00.txt ({grid[0]} points from {grid[1]:.4e} to {grid[2]:.4e} Hz)")
-
         # Find the largest other crossing
+        wide_label = f"loop_wide_{code:02d}.txt" if code in simulated else f"code {code} composed"
+        wide_t = sweeps["wide"][code] if code in simulated else compose(sweeps["wide"], responses["wide"], code)
         try:
-            other = spurious_crossing(wide_f, wide_t, fine_f, fine_t, main)
+            other = spurious_crossing(grids["wide"][0], wide_t, fine_f, fine_t, main)
         except MeasureError as error:
-            raise MeasureError(f"{label}: {error}") from None
+            raise MeasureError(f"{wide_label}: {error}") from None
         if other is not None and (worst is None or other.gain > worst[1].gain):
             worst = (code, other)
 
@@ -250,7 +398,13 @@ def measure(folder):
 
     # Report the worst codes
     lowest = int(np.argmin([main.gain for main in mains]))
-    note("loop", f"read {CODES} codes from {folder}")
+    if plan:
+        note("loop", f"simulated codes {' '.join(map(str, simulated))} in {folder}, composed the other "
+                     f"{CODES - len(simulated)} from code 0, the single bits and the pairs")
+        for line in checked:
+            note("loop", line)
+    else:
+        note("loop", f"read {CODES} codes from {folder}")
     if several:
         note("loop", f"{len(several)} fine sweeps hold more than one zero-phase crossing (codes "
                      f"{' '.join(str(code) for code in several)}), the one of largest gain is the main one")

@@ -94,6 +94,17 @@ def complex_vector(table):
     return table.data[:, index] + 1j * table.data[:, index + 1]
 
 
+def named_complex(table, name):
+    # The two adjacent columns of one name, real then imaginary
+    pairs = [index for index in range(1, len(table.names) - 1)
+             if table.names[index] == name and table.names[index + 1] == name]
+    if len(pairs) != 1:
+        table.fail(f"expected one complex vector {name} (two columns of that name), header is "
+                   f"{' '.join(table.names)}")
+    index = pairs[0]
+    return table.data[:, index] + 1j * table.data[:, index + 1]
+
+
 def _node(name):
     inner = name[2:-1] if name.startswith(("v(", "i(")) and name.endswith(")") else name
     return inner.split(".")[-1].split(":")[-1]

@@ -9,13 +9,13 @@ set size(MC2)    {type nfet_01v8 w 48 l 0.15 nf 24}
 set size(Cs1)    {type nfet_01v8 w 120 l 1 nf 12}
 set size(Cs2)    {type nfet_01v8 w 180 l 1 nf 18}
 set size(Cb)     {type nfet_01v8 w 40 l 4 nf 4}
-set size(Ccn)    {type nfet_01v8 w 60 l 4 nf 6}
+set size(Ccn)    {type nfet_01v8 w 30 l 4 nf 3}
 set size(Mtrim)  {type nfet_01v8 w 5 l 1 nf 1}
 set size(Mq)     {type nfet_01v8 w 12 l 0.15 nf 2}
 set size(Mqr)    {type nfet_01v8 w 24 l 0.15 nf 4}
 set size(Pq)     {type pfet_01v8 w 1 l 0.3 nf 1}
 set size(Px)     {type pfet_01v8 w 50 l 0.3 nf 5}
-set size(pre)    {type nfet_01v8 w 4 l 0.15 nf 1}
+set size(pre)    {type pfet_01v8 w 4 l 0.15 nf 1}
 set size(inv_n)  {type nfet_01v8 w 0.5 l 0.15 nf 1}
 set size(inv_p)  {type pfet_01v8 w 1 l 0.15 nf 1}
 set size(kick_n) {type nfet_01v8 w 2 l 0.15 nf 1}
@@ -110,12 +110,19 @@ proc tap {x1 x2 y} {
 }
 
 # Place a kit cell, renamed amp_*
+# A mirror key in args flips the cell left to right before it is placed.
 proc place {name x y device args} {
+    set mirror 0
+    if {[dict exists $args mirror]} {
+        set mirror [dict get $args mirror]
+        dict unset args mirror
+    }
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
     set def [instance list celldef $name]
     if {![string match amp_* $def]} {cellname rename $def amp_$name}
     select cell $name
+    if {$mirror} {sideways}
     lassign [instance list abutment $name] x1 y1 x2 y2
     set dx [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]
     set dy [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]
@@ -141,17 +148,24 @@ proc mos {name x y type width length fingers args} {
 }
 
 # Comb strips to a metal2 bar
-proc comb {dev indices y {height 0.45} {extend {}}} {
+# A fractional reach covers only that part of each strip, at the end nearest the bar.
+proc comb {dev indices y {height 0.45} {extend {}} {reach full}} {
     set strips [dict get $dev strips]
     set top [dict get $dev top]
     set bottom [dict get $dev bottom]
+    set low [expr {$bottom + 0.05}]
+    set high [expr {$top - 0.05}]
+    if {$reach ne "full"} {
+        set span [expr {($top - $bottom) * $reach - 0.1}]
+        if {$y < $bottom} {set high [expr {$bottom + $span}]} else {set low [expr {$top - $span}]}
+    }
     set xs {}
     foreach i $indices {
         set x [lindex $strips $i]
         lappend xs $x
-        rect m1 [expr {$x - 0.13}] [expr {$bottom + 0.02}] [expr {$x + 0.13}] [expr {$top - 0.02}]
-        rect m2 [expr {$x - 0.13}] [expr {min($bottom + 0.02, $y)}] [expr {$x + 0.13}] [expr {max($top - 0.02, $y)}]
-        cut via1 [expr {$x - 0.13}] [expr {$bottom + 0.05}] [expr {$x + 0.13}] [expr {$top - 0.05}]
+        rect m1 [expr {$x - 0.13}] [expr {$low - 0.03}] [expr {$x + 0.13}] [expr {$high + 0.03}]
+        rect m2 [expr {$x - 0.13}] [expr {min($low - 0.03, $y)}] [expr {$x + 0.13}] [expr {max($high + 0.03, $y)}]
+        cut via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs {*}$extend] - 0.13}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs {*}$extend] + 0.13}]
@@ -170,7 +184,8 @@ proc odds {dev} {
 }
 
 # Join the gates at one side
-proc gate_bar {dev side {x1 ""} {x2 ""} {depth 0.44}} {
+# With contacts bar, the device was drawn without gate vias: the bar cuts its own on the contacts at its side and leaves the far ones on local interconnect.
+proc gate_bar {dev side {x1 ""} {x2 ""} {depth 0.44} {contacts own}} {
     set gates [dict get $dev gates]
     set half [expr {[dict get $dev l] / 2.0}]
     set pad [expr {max($half, 0.165) - 0.02}]
@@ -188,14 +203,18 @@ proc gate_bar {dev side {x1 ""} {x2 ""} {depth 0.44}} {
     if {$x2 ne ""} {set right [expr {max($right, $x2)}]}
     rect m1 $left [expr {$edge + $sign * 0.16}] $right [expr {$edge + $sign * (0.16 + $depth)}]
 
-    # Widen the far gate contacts
+    # Cut the near gate contacts, or widen the far ones
     set alternating [expr {[dict get $dev nf] > 1 && [dict get $dev l] < 0.19}]
     set other [expr {$side eq "top" ? [dict get $dev bottom] : [dict get $dev top]}]
     set i 0
     foreach x $gates {
         set on_top [expr {!$alternating || $i % 2 == 1}]
         set on_bottom [expr {!$alternating || $i % 2 == 0}]
-        if {($side eq "top" && $on_bottom) || ($side eq "bottom" && $on_top)} {
+        set near [expr {$side eq "top" ? $on_top : $on_bottom}]
+        set far [expr {$side eq "top" ? $on_bottom : $on_top}]
+        if {$contacts eq "bar"} {
+            if {$near} {cut mcon [expr {$x - 0.085}] [expr {$edge + $sign * 0.235}] [expr {$x + 0.085}] [expr {$edge + $sign * 0.405}]}
+        } elseif {$far} {
             rect m1 [expr {$x - 0.145}] [expr {$other - $sign * 0.16}] [expr {$x + 0.145}] [expr {$other - $sign * 0.45}]
         }
         incr i
@@ -217,7 +236,7 @@ proc size_of {name} {
 }
 
 # Place a row-end dummy
-# It shares the outer strip, and its only gate contact faces away from the neighbour's, because two would be too close on poly.
+# It shares the outer strip, and its only gate contact faces away from the neighbour's, because two would be too close on poly. The row contacts the shared strip, so the dummy leaves it uncontacted.
 proc dummy {name dev end} {
     set strips [dict get $dev strips]
     set pitch [expr {[dict get $dev l] + 0.29}]
@@ -229,7 +248,8 @@ proc dummy {name dev end} {
         set x [expr {[lindex $strips end] + $pitch / 2.0}]
         set top_pad [expr {[dict get $dev nf] % 2}]
     }
-    set d [mos $name $x [dict get $dev y] [dict get $dev type] [dict get $dev w] [dict get $dev l] 1 topc $top_pad botc [expr {!$top_pad}]]
+    set shared [expr {$end eq "left" ? "viasrc" : "viadrn"}]
+    set d [mos $name $x [dict get $dev y] [dict get $dev type] [dict get $dev w] [dict get $dev l] 1 topc $top_pad botc [expr {!$top_pad}] $shared 0]
     set outer [lindex [dict get $d strips] [expr {$end eq "left" ? 0 : 1}]]
     if {$top_pad} {
         set edge [dict get $d top]
@@ -244,10 +264,22 @@ proc dummy {name dev end} {
     return $d
 }
 
-# Place a MIM by its bottom plate's corner
-proc mim {name x y width length} {
-    place $name [expr {$x + ($width + 0.4) / 2.0}] [expr {$y + ($length + 0.4) / 2.0}] cap_mim_m3_1 w $width l $length wmin $width lmin $length
-    return [dict create x1 $x y1 $y x2 [expr {$x + $width + 1.86}] y2 [expr {$y + $length + 0.4}] \
+# Place a MIM by the corner of its plates
+# The bottom plate's metal4 column stands out on the given side.
+set mim_column 1.46
+proc mim {name x y width length {side right}} {
+    place $name [expr {$x + ($width + 0.4) / 2.0}] [expr {$y + ($length + 0.4) / 2.0}] cap_mim_m3_1 \
+        w $width l $length wmin $width lmin $length mirror [expr {$side eq "left"}]
+    if {$side eq "left"} {
+        set x1 [expr {$x - $::mim_column}]
+        set x2 [expr {$x + $width + 0.4}]
+        set column [expr {$x - $::mim_column + 0.26}]
+    } else {
+        set x1 $x
+        set x2 [expr {$x + $width + 1.86}]
+        set column [expr {$x + $width + 1.6}]
+    }
+    return [dict create x1 $x1 y1 $y x2 $x2 y2 [expr {$y + $length + 0.4}] column $column \
         top_x1 [expr {$x + 0.6}] top_x2 [expr {$x + $width - 0.2}] top_y1 [expr {$y + 0.6}] top_y2 [expr {$y + $length - 0.2}]]
 }
 
@@ -271,6 +303,19 @@ if {[catch {
     load foretune_amp -silent
     puts "foretune_amp: drawing into [pwd]"
 
+    # Contact the stage drains and cascode sources on the 30 % of each strip toward its bar
+    # Neighbouring strips of two nets then face each other on metal1 over less of their length. The generator's first strip is a drain, and a minus sign anchors its contact at the top.
+    # Keep the sources of M1 and M2 contacted over their whole length, since local interconnect along an uncontacted part would degenerate them.
+    set stage_contacts {viasrc -30 viagate 0}
+    set cascode_contacts {viadrn +30 viasrc -30 viagate 0}
+
+    # Keep the stage gate bars as shallow as their contacts, since the source strips cross them
+    # The stage gates get no metal on their far contacts, which would face the drain strips.
+    set bar_depth 0.29
+
+    # Keep unrelated metal3 this far from a MIM's bottom plate (capm.11 asks 1.34 um from the cap)
+    set mim_keepout 1.45
+
     # Set the stage rows
     lassign [size_of M1] type w l fingers
     set finger [expr {double($w) / $fingers}]
@@ -290,41 +335,48 @@ if {[catch {
     set replica_half [expr {[dict get $replica nf] * [dict get $replica pitch] / 2.0 + 0.145}]
     set pitch [expr {max($l + 0.29, 0.48)}]
     set x_half [expr {$replica_half + 0.6 + ($half * $pitch + 0.29) / 2.0}]
-    set m1a [mos xM1a -$x_half 0 $type $finger $l $half]
-    set m1b [mos xM1b $x_half 0 $type $finger $l $half]
+    set m1a [mos xM1a -$x_half 0 $type $finger $l $half {*}$stage_contacts]
+    set m1b [mos xM1b $x_half 0 $type $finger $l $half {*}$stage_contacts]
     set dummy1a [dummy xM1d0 $m1a left]
     set dummy1b [dummy xM1d1 $m1b right]
 
     # Place the stage-1 cascode
     lassign [size_of MC] type_c w_c l_c fingers_c
-    set mca [mos xMCa -$x_half $row $type_c [expr {double($w_c) / $fingers_c}] $l_c [expr {$fingers_c / 2}]]
-    set mcb [mos xMCb $x_half $row $type_c [expr {double($w_c) / $fingers_c}] $l_c [expr {$fingers_c / 2}]]
+    set mca [mos xMCa -$x_half $row $type_c [expr {double($w_c) / $fingers_c}] $l_c [expr {$fingers_c / 2}] {*}$cascode_contacts]
+    set mcb [mos xMCb $x_half $row $type_c [expr {double($w_c) / $fingers_c}] $l_c [expr {$fingers_c / 2}] {*}$cascode_contacts]
 
     # Comb stage-1 sources and drains
     foreach dev [list $m1a $m1b] {
-        comb $dev [evens $dev] $y_source
-        comb $dev [odds $dev] $y_mid
+        comb $dev [evens $dev] $y_source 0.45 {} 0.5
+        comb $dev [odds $dev] $y_mid 0.45 {} 0.3
     }
-    foreach dev [list $dummy1a $dummy1b] {comb $dev [dict get $dev outer] $y_source}
+    foreach dev [list $dummy1a $dummy1b] {comb $dev [dict get $dev outer] $y_source 0.45 {} 0.5}
     set s1_x1 [expr {[lindex [dict get $dummy1a strips] 0] - 0.13}]
     set s1_x2 [expr {[lindex [dict get $dummy1b strips] 1] + 0.13}]
 
     # Comb the cascode to dx and res
     foreach dev [list $mca $mcb] {
-        comb $dev [evens $dev] $y_mid
-        comb $dev [odds $dev] $y_drain
+        comb $dev [evens $dev] $y_mid 0.45 {} 0.3
+        comb $dev [odds $dev] $y_drain 0.45 {} 0.3
     }
     hbar m2 [expr {[lindex [dict get $mca strips] 0] - 0.13}] [expr {[lindex [dict get $mcb strips] end] + 0.13}] $y_mid 0.45
     set res_x1 [expr {[lindex [dict get $mca strips] 1] - 0.13}]
     set res_x2 [expr {[lindex [dict get $mcb strips] end-1] + 0.13}]
 
-    # Lift g1 at every drain strip
-    foreach dev [list $m1a $m1b] {
-        set drains [lmap i [odds $dev] {lindex [dict get $dev strips] $i}]
-        gate_bar $dev bottom [expr {[lindex $drains 0] - 0.16}] [expr {[lindex $drains end] + 0.16}]
-        foreach x $drains {stack $x $y_gate 1 3}
-    }
-    set g1_x2 [expr {[lindex [dict get $m1b strips] end-1] + 0.2}]
+    # Feed g1 at the outer end of its gate bar
+    # The bar runs on metal1 alone, since a metal3 line over it would sandwich the source strips and add their capacitance to g1.
+    set x_ib [expr {$s1_x1 - 0.8}]
+    set x_g1_drop [expr {$x_ib - 0.7}]
+    set drains_a [lmap i [odds $m1a] {lindex [dict get $m1a strips] $i}]
+    set drains_b [lmap i [odds $m1b] {lindex [dict get $m1b strips] $i}]
+    gate_bar $m1a bottom [expr {$x_g1_drop - 0.16}] [expr {[lindex $drains_a end] + 0.16}] $bar_depth bar
+    gate_bar $m1b bottom [expr {[lindex $drains_b 0] - 0.16}] [expr {[lindex $drains_b end] + 0.16}] $bar_depth bar
+    stack $x_g1_drop $y_gate 1 4
+
+    # Bridge the replica on metal3
+    stack [lindex $drains_a end] $y_gate 1 3
+    stack [lindex $drains_b 0] $y_gate 1 3
+    hbar m3 [lindex $drains_a end] [lindex $drains_b 0] $y_gate 0.4
 
     # Tie the replica and lift nb and sr
     set x_sr [strip_via $replica 0]
@@ -340,9 +392,8 @@ if {[catch {
     rect m2 $x_nb 0.185 $x_nb_line -0.185
 
     # Join the cascode gates
-    set x_ib [expr {$s1_x1 - 0.8}]
-    gate_bar $mca bottom [expr {$x_ib - 0.16}] [lindex [dict get $mcb gates] 0]
-    gate_bar $mcb bottom
+    gate_bar $mca bottom [expr {$x_ib - 0.16}] [lindex [dict get $mcb gates] 0] $bar_depth bar
+    gate_bar $mcb bottom "" "" $bar_depth bar
     stack $x_ib $y_cascode_gate 1 4
 
     # Place stage 2
@@ -356,47 +407,52 @@ if {[catch {
     # Leave a column for Cq and Mq
     set cq [dict merge {w 4.6 l 4.6} $size(Cq)]
     lassign [size_of Mq] type_q w_q l_q fingers_q
-    set x_cq [expr {$x_res + 1.5}]
-    set x_cq2 [expr {$x_cq + [dict get $cq w] + 1.86}]
+    set x_cq [expr {$x_res + 1.5 + $mim_column}]
+    set x_cq2 [expr {$x_cq + [dict get $cq w] + 0.4}]
     set pitch_q [expr {$fingers_q == 1 ? $l_q + 0.29 : max($l_q + 0.29, 0.48)}]
     set half_q [expr {($fingers_q * $pitch_q + 0.29) / 2.0}]
-    set x_mq [expr {$x_cq2 + 0.75 + $half_q}]
-    set cc2_x [expr {$x_mq + $half_q + 1.6}]
+    set x_gq [expr {$x_cq2 + $mim_keepout + 0.05}]
+    set x_mq [expr {$x_gq + 0.4 + $half_q}]
+    set cc2_x [expr {$x_mq + $half_q + 1.6 + $mim_column}]
     set cc2_y [expr {$y_gate - 2.2}]
     set x2 [expr {$cc2_x + [dict get $cc2 w] + 1.86 + 0.5 + $width_2 / 2.0 + 0.73}]
-    set m2 [mos xM2 $x2 0 $type_2 [expr {double($w_2) / $fingers_2}] $l_2 $fingers_2]
+    set x_g2_drop [expr {$cc2_x + [dict get $cc2 w] + 0.4 + $mim_keepout}]
+    set m2 [mos xM2 $x2 0 $type_2 [expr {double($w_2) / $fingers_2}] $l_2 $fingers_2 {*}$stage_contacts]
     set dummy2a [dummy xM2d0 $m2 left]
     set dummy2b [dummy xM2d1 $m2 right]
-    set mc2 [mos xMC2 $x2 $row $type_c2 [expr {double($w_c2) / $fingers_c2}] $l_c2 $fingers_c2]
-    comb $m2 [evens $m2] $y_source
-    comb $m2 [odds $m2] $y_mid
-    foreach dev [list $dummy2a $dummy2b] {comb $dev [dict get $dev outer] $y_source}
-    comb $mc2 [evens $mc2] $y_mid
-    comb $mc2 [odds $mc2] $y_drain
+    set mc2 [mos xMC2 $x2 $row $type_c2 [expr {double($w_c2) / $fingers_c2}] $l_c2 $fingers_c2 {*}$cascode_contacts]
+    comb $m2 [evens $m2] $y_source 0.45 {} 0.5
+    comb $m2 [odds $m2] $y_mid 0.45 {} 0.3
+    foreach dev [list $dummy2a $dummy2b] {comb $dev [dict get $dev outer] $y_source 0.45 {} 0.5}
+    comb $mc2 [evens $mc2] $y_mid 0.45 {} 0.3
+    comb $mc2 [odds $mc2] $y_drain 0.45 {} 0.3
     set s2_x1 [expr {[lindex [dict get $dummy2a strips] 0] - 0.13}]
     set s2_x2 [expr {[lindex [dict get $dummy2b strips] 1] + 0.13}]
 
-    # Lift g2 and take ib out
+    # Feed g2 at the outer end of its gate bar and take ib out
     set drains [lmap i [odds $m2] {lindex [dict get $m2 strips] $i}]
-    gate_bar $m2 bottom [expr {[lindex $drains 0] - 0.16}] [expr {[lindex $drains end] + 0.16}]
-    foreach x $drains {stack $x $y_gate 1 3}
+    gate_bar $m2 bottom [expr {$x_g2_drop - 0.16}] [expr {[lindex $drains end] + 0.16}] $bar_depth bar
+    stack $x_g2_drop $y_gate 1 4
     set x_ib2 [expr {$s2_x2 + 0.8}]
-    gate_bar $mc2 bottom "" [expr {$x_ib2 + 0.16}]
+    gate_bar $mc2 bottom "" [expr {$x_ib2 + 0.16}] $bar_depth bar
     stack $x_ib2 $y_cascode_gate 1 4
 
     # Place the coupling capacitors
+    # Put the gates on the top plates and turn the bottom plates' columns away from the stages, since the bottom plate carries the substrate capacitance.
     puts "foretune_amp: drawing the coupling capacitors"
     set cc [dict merge {w 8.5 l 8.5} $size(Cc)]
-    set cc_x2 [expr {$x_ib - 0.7}]
-    set plate_cc [mim xCc [expr {$cc_x2 - [dict get $cc w] - 1.86}] [expr {$y_gate - 2.2}] [dict get $cc w] [dict get $cc l]]
-    set plate_cc2 [mim xCc2 $cc2_x $cc2_y [dict get $cc2 w] [dict get $cc2 l]]
-    hbar m3 [expr {[dict get $plate_cc x2] - 0.5}] $g1_x2 $y_gate 0.4
-    hbar m3 [expr {[dict get $plate_cc2 x2] - 0.5}] [expr {[lindex $drains end] + 0.2}] $y_gate 0.4
+    set plate_cc [mim xCc [expr {$x_g1_drop - $mim_keepout - 0.4 - [dict get $cc w]}] [expr {$y_gate - 2.2}] [dict get $cc w] [dict get $cc l] left]
+    set plate_cc2 [mim xCc2 $cc2_x $cc2_y [dict get $cc2 w] [dict get $cc2 l] left]
+
+    # Run g1 and g2 from the top plates to their drops
+    foreach plate [list $plate_cc $plate_cc2] x_drop [list $x_g1_drop $x_g2_drop] {
+        hbar m4 [expr {[dict get $plate top_x2] - 0.5}] $x_drop $y_gate 0.4
+    }
 
     # Carry res to Cc2
     hbar m2 $res_x1 [expr {$x_res + 0.185}] $y_drain 0.45
     stack $x_res $y_drain 2 4
-    hbar m4 [expr {$x_res - 0.2}] [expr {[dict get $plate_cc2 top_x1] + 0.5}] $y_drain 0.4
+    hbar m4 [expr {$x_res - 0.2}] [expr {[dict get $plate_cc2 column] + 0.2}] $y_drain 0.4
 
     # Place the source bypasses
     puts "foretune_amp: drawing the source bypasses"
@@ -411,26 +467,26 @@ if {[catch {
         comb $bypass($name) $all $y_bypass
         set y_rail [gate_bar $bypass($name) bottom]
     }
-    foreach dev [list $m1a $m1b $m2] {comb $dev [evens $dev] $y_bypass}
-    foreach dev [list $dummy1a $dummy1b $dummy2a $dummy2b] {comb $dev [dict get $dev outer] $y_bypass}
+    foreach dev [list $m1a $m1b $m2] {comb $dev [evens $dev] $y_bypass 0.45 {} 0.5}
+    foreach dev [list $dummy1a $dummy1b $dummy2a $dummy2b] {comb $dev [dict get $dev outer] $y_bypass 0.45 {} 0.5}
     hbar m2 $s1_x1 $s1_x2 $y_source 0.45
     hbar m2 $s2_x1 $s2_x2 $y_source 0.45
 
     # Place Cq under the res strap
-    # Its contact side must stay clear of the strap, which carries res over it to Cc2.
+    # Its bottom plate takes res from the strap through its column, and gq leaves the top plate toward Mq.
     puts "foretune_amp: drawing the amplitude regulator"
-    set plate_cq [mim xCq $x_cq [expr {$y_drain - 0.6 - [dict get $cq l] - 0.4}] [dict get $cq w] [dict get $cq l]]
-    set x_cq_top [expr {($x_cq + 0.2 + $x_cq + 0.2 + [dict get $cq w]) / 2.0}]
-    vbar m4 $x_cq_top [expr {[dict get $plate_cq top_y2] - 0.5}] $y_drain 0.4
+    set plate_cq [mim xCq $x_cq [expr {$y_drain - 0.6 - [dict get $cq l] - 0.4}] [dict get $cq w] [dict get $cq l] left]
+    vbar m4 [dict get $plate_cq column] [expr {[dict get $plate_cq top_y2] - 0.5}] $y_drain 0.4
 
     # Place Mq beside Cq
     set finger_q [expr {double($w_q) / $fingers_q}]
     set mq [mos xMq $x_mq [expr {[dict get $plate_cq y1] + 0.7 + $finger_q / 2.0}] $type_q $finger_q $l_q $fingers_q]
     set mq_strips [dict get $mq strips]
-    set x_gq [expr {$x_cq2 + 0.35}]
     set y_mq_gate [gate_bar $mq bottom [expr {$x_gq - 0.16}]]
-    stack $x_gq $y_mq_gate 1 3
-    rect m3 [expr {$x_cq2 - 0.32}] [expr {$y_mq_gate - 0.2}] $x_gq [expr {$y_mq_gate + 0.2}]
+    stack $x_gq $y_mq_gate 1 4
+    set y_gq_exit [expr {[dict get $plate_cq top_y1] + 1.0}]
+    vbar m4 $x_gq $y_mq_gate [expr {$y_gq_exit + 0.2}] 0.4
+    hbar m4 [expr {[dict get $plate_cq top_x2] - 0.5}] [expr {$x_gq + 0.2}] $y_gq_exit 0.4
     comb $mq [evens $mq] $y_source
     hbar m2 $s1_x2 [expr {[lindex $mq_strips 0] + 0.13}] $y_source 0.45
     set x_vp [lindex $mq_strips 1]
@@ -440,9 +496,9 @@ if {[catch {
     # Lift gq and s1 under the strap
     # Take s1 from the source strip farthest from the gq riser, to keep its coupling off gq.
     set y_column [expr {$y_drain + 1.6}]
-    set x_gq_line [expr {$x_cq2 - 0.16}]
+    set x_gq_line $x_gq
     set x_s1_line [lindex $mq_strips [expr {[dict get $mq nf] / 2 * 2}]]
-    vbar m3 $x_gq_line [dict get $plate_cq y2] $y_column 0.32
+    vbar m3 $x_gq_line $y_mq_gate $y_column 0.32
     rect m2 [expr {$x_s1_line - 0.13}] [expr {[dict get $mq top] - 0.1}] [expr {$x_s1_line + 0.13}] [expr {[dict get $mq top] + 0.6}]
     v2 $x_s1_line [expr {[dict get $mq top] + 0.45}]
     vbar m3 $x_s1_line [expr {[dict get $mq top] + 0.45}] $y_column 0.3
@@ -504,8 +560,9 @@ if {[catch {
     set x_ck [expr {[dict get $plate_cc x2] - [dict get $ck w] - 1.86}]
     set plate_ck [mim xCk $x_ck [expr {[dict get $plate_cc y1] - 1.3 - [dict get $ck l] - 0.4}] [dict get $ck w] [dict get $ck l]]
 
-    # Join the plates at their contact side, the only part far enough from both top plates
-    rect m3 [expr {[dict get $plate_cc x2] - 0.32}] [dict get $plate_ck y2] [dict get $plate_cc x2] [dict get $plate_cc y1]
+    # Join the top plates
+    set x_kick_plate [expr {([dict get $plate_ck top_x1] + [dict get $plate_ck top_x2]) / 2.0}]
+    vbar m4 $x_kick_plate [expr {[dict get $plate_ck top_y2] - 0.3}] [expr {[dict get $plate_cc top_y1] + 0.5}] 0.4
 
     # Place the inverter and kick driver
     set x [expr {$x_left + 1.6}]
@@ -556,9 +613,8 @@ if {[catch {
     v1 [expr {$x_kick - 0.35}] $y_logic
     hbar m2 [expr {$x_readyb - 0.13}] [expr {$x_kick - 0.35}] $y_logic 0.32
     set y_kick [expr {min($n_bottom - 0.36, [dict get $plate_ck y1] - 1.4)}]
-    set x_kick_plate [expr {([dict get $plate_ck top_x1] + [dict get $plate_ck top_x2]) / 2.0}]
     stack $x_kick_out $y_kick 2 3
-    route [list $x_kick_out $y_kick $x_kick_plate $y_kick $x_kick_plate [expr {[dict get $plate_ck top_y1] + 0.5}]]
+    route [list $x_kick_out $y_kick [dict get $plate_ck column] $y_kick [dict get $plate_ck column] [expr {[dict get $plate_ck y1] + 0.5}]]
 
     # Label ready
     pin ready 3 metal1 $x_inv [expr {$y_logic + 0.6}]
@@ -579,20 +635,21 @@ if {[catch {
     set y_trim_gate [gate_bar $trim bottom [expr {$x_gt - 0.16}]]
     stack $x_gt $y_trim_gate 1 4
 
-    # Place the pre-charge switch
+    # Place the pre-charge switch in its own guard ring
     lassign [size_of pre] type_p w_p l_p fingers_p
     set finger_p [expr {double($w_p) / $fingers_p}]
-    set pre [mos xpre $x_half [expr {$y_band + $finger_p / 2.0}] $type_p $finger_p $l_p $fingers_p]
+    set pre [mos xpre $x_half [expr {$y_band + $finger_p / 2.0}] $type_p $finger_p $l_p $fingers_p guard 1]
     comb $pre [evens $pre] $y_drain
-    set x_pre_gate [expr {[lindex [dict get $pre strips] end] + 0.6}]
+    set x_pre_ring [expr {[lindex [dict get $pre strips] 0] - 0.145 - 0.425}]
+    set x_pre_gate [expr {[lindex [dict get $pre strips] end] + 1.5}]
     set y_pre_gate [gate_bar $pre top "" [expr {$x_pre_gate + 0.16}]]
     stack $x_pre_gate $y_pre_gate 1 4
 
     # Set the tracks
     set y_nb [expr {$y_vss_band + 0.8}]
     set y_ib [expr {$y_nb + 0.8}]
-    set y_readyb [expr {$y_ib + 0.8}]
-    set y_upper [expr {$y_readyb + 1.2}]
+    set y_ready [expr {$y_ib + 0.8}]
+    set y_upper [expr {$y_ready + 1.2}]
 
     # Draw Rt from res to gt
     set rt [dict get $size(Rt)]
@@ -625,8 +682,8 @@ if {[catch {
     set rc_len [expr {[dict get $rc l] + 4.16}]
     set rc_bottom [expr {min($rt_bottom, $y_vss_band - $rc_len)}]
     place xRc $x_rc [expr {$rc_bottom + $rc_len / 2.0}] res_high_po_1p41 w [dict get $rc w] l [dict get $rc l] guard 0
-    stack $x_rc [expr {$rc_bottom + 0.6}] 1 3
-    vbar m3 $x_rc [dict get $plate_cc y2] [expr {$rc_bottom + 0.6}] 0.4
+    stack $x_rc [expr {$rc_bottom + 0.6}] 1 4
+    vbar m4 $x_rc [expr {[dict get $plate_cc top_y2] - 0.5}] [expr {$rc_bottom + 0.6}] 0.4
     stack $x_rc [expr {$rc_bottom + $rc_len - 0.6}] 1 3
     vbar m3 $x_rc [expr {$rc_bottom + $rc_len - 0.6}] $y_nb 0.4
 
@@ -634,7 +691,7 @@ if {[catch {
     set rg [dict get $size(Rg2)]
     set count [dict get $segments Rg2]
     set seg_g [expr {[dict get $rg l] / double($count)}]
-    set rg_x0 [expr {[dict get $plate_cc2 x1] + 1.6}]
+    set rg_x0 [expr {[dict get $plate_cc2 top_x1] + 0.4}]
     set rg_bottom [expr {[dict get $plate_cc2 y2] + 1.5}]
     set rg_top [expr {$rg_bottom + $seg_g + 4.16}]
     place xRg2 [expr {$rg_x0 + ($count - 1) * $rt_pitch / 2.0}] [expr {($rg_bottom + $rg_top) / 2.0}] \
@@ -646,10 +703,11 @@ if {[catch {
         rect m1 [expr {$xa - 0.14}] [expr {$y - 0.7}] [expr {$xb + 0.14}] [expr {$y + 0.7}]
     }
     set x_rg_nb [expr {$rg_x0 + ($count - 1) * $rt_pitch}]
-    stack $rg_x0 [expr {$rg_bottom + 0.5}] 1 3
-    vbar m3 $rg_x0 [expr {[dict get $plate_cc2 y2] - 0.2}] [expr {$rg_bottom + 0.5}] 0.4
-    stack $x_rg_nb [expr {$rg_bottom + 0.5}] 1 3
-    vbar m3 $x_rg_nb [expr {$rg_bottom + 0.5}] $y_nb 0.4
+    stack $rg_x0 [expr {$rg_bottom + 0.5}] 1 4
+    vbar m4 $rg_x0 [expr {[dict get $plate_cc2 top_y2] - 0.5}] [expr {$rg_bottom + 0.5}] 0.4
+    stack $x_rg_nb [expr {$rg_bottom + 0.5}] 1 4
+    vbar m4 $x_rg_nb [expr {$rg_bottom + 0.5}] $y_nb 0.4
+    v3 $x_rg_nb $y_nb
 
     # Draw Rx from nb to ib
     set rx [dict get $size(Rx)]
@@ -820,7 +878,7 @@ if {[catch {
     # Draw the ground spine
     puts "foretune_amp: drawing the supplies"
     set x_vss [expr {$x_left - 1.6}]
-    set x_readyb_line [expr {$x_left - 0.8}]
+    set x_ready_line [expr {$x_left - 0.8}]
     vbar m4 $x_vss $y_tap $y_top 0.6
     hbar m1 [expr {$x_vss - 0.3}] $x_left $y_tap 0.3
     stack $x_vss $y_tap 1 4
@@ -843,18 +901,26 @@ if {[catch {
     hbar m2 [lindex $vdd_reg 0] $x_vdd $y_vdd_reg 0.45
     stack $x_vdd $y_vdd_reg 2 4
     route [list $x2 $y_r2_head $x_vdd $y_r2_head]
+
+    # Tie the pre-charge well to vdd at the R2 head
+    cut mcon [expr {$x_pre_ring - 0.085}] [expr {[dict get $pre y] - 1.5}] [expr {$x_pre_ring + 0.085}] [expr {[dict get $pre y] + 1.5}]
+    rect m1 [expr {$x_pre_ring - 0.115}] [expr {[dict get $pre y] - 1.56}] [expr {$x_pre_ring + 0.115}] $y_r2_head
+    stack $x_pre_ring $y_r2_head 1 3
+    hbar m3 $x_pre_ring $x2 $y_r2_head 0.4
     v3 $x_vdd $y_r2_head
     vbar m3 $x_vdd $y_vdd_reg $y_r2_head 0.5
 
-    # Carry readyb to the pre-charge gate
-    stack $x_readyb $y_logic 2 3
-    route [list $x_readyb $y_logic $x_readyb_line $y_logic $x_readyb_line $y_readyb $x_pre_gate $y_readyb $x_pre_gate $y_pre_gate]
+    # Carry ready to the pre-charge gate
+    set x_ready [expr {$x_inv - 0.6}]
+    rect m1 [expr {$x_ready - 0.16}] [expr {$y_logic - 0.16}] $x_inv [expr {$y_logic + 0.16}]
+    stack $x_ready $y_logic 1 3
+    route [list $x_ready $y_logic $x_ready_line $y_logic $x_ready_line $y_ready $x_pre_gate $y_ready $x_pre_gate $y_pre_gate]
 
     # Label the ports, and g1 for the probe
     pin vdd 1 metal4 $x_vdd [expr {$y_rail + 2.0}]
     pin vss 2 metal4 $x_vss [expr {$y_tap + 2.0}]
     pin res 4 metal2 0 $y_drain
-    pin fb_in 5 metal4 [expr {([dict get $plate_cc top_x1] + [dict get $plate_cc top_x2]) / 2.0}] [expr {([dict get $plate_cc top_y1] + [dict get $plate_cc top_y2]) / 2.0}]
+    pin fb_in 5 metal4 [dict get $plate_cc column] [expr {([dict get $plate_cc top_y1] + [dict get $plate_cc top_y2]) / 2.0}]
     pin fb_out 6 metal2 [expr {$x2 + 2.0}] $y_drain
     pin ib 7 metal3 [expr {$x_half + 2.0}] $y_ib
     pin s1 8 metal2 0 $y_source

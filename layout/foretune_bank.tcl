@@ -48,6 +48,16 @@ proc v2 {x y {wx 0.37} {wy 0.37}} {
     cut via2 $x $y 0.14
 }
 
+# Stack two cuts each of via1 and via2 on a drain, one above the other
+# The pairs take about 4 ohm off the switch's series resistance, for 0.04 fF more from plate to ground.
+proc v12_pair {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.36}] [expr {$x + 0.13}] [expr {$y + 0.36}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.385}] [expr {$x + 0.14}] [expr {$y + 0.385}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.41}] [expr {$x + 0.17}] [expr {$y + 0.41}]
+    lappend ::cuts [list via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]]
+    lappend ::cuts [list via2 [expr {$x - 0.14}] [expr {$y - 0.34}] [expr {$x + 0.14}] [expr {$y + 0.34}]]
+}
+
 # Place a kit device with its origin at (x, y)
 proc place {name x y flip type args} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -89,16 +99,19 @@ proc unit {name x side y kind} {
     set f $::follower_u
     set g $::gate_dy
     place ${name}_c [ux 0] [uy $::mim_y] $flip cap_mim_m3_1 w $::mim l $::mim wmin $::mim lmin $::mim
-    place ${name}_s [ux $s] [uy $level] $flip nfet_01v8 w $::finger l 0.15 nf 2 guard 0
+    # Cover only the middle half of the shared drain with metal1 ("viasrc" is the generator's name for
+    # the middle strip). The full strip couples 0.23 fF more to the source strips, and the local
+    # interconnect left bare adds about 3.4 ohm, which the via pairs below win back.
+    place ${name}_s [ux $s] [uy $level] $flip nfet_01v8 w $::finger l 0.15 nf 2 guard 0 viasrc 50
     place ${name}_l [ux $f] [uy $level] $flip nfet_01v8 w 0.42 l 0.15 nf 1 guard 0
 
     # Join both switch gates at the top, where the contact sits on the finger nearer the follower
     urect poly [expr {$s - 0.405}] [expr {$level + $g - 0.165}] [expr {$s + 0.405}] [expr {$level + $g + 0.165}]
     if {$kind ne "on"} {urect m1 [expr {$s + 0.095}] [expr {$level + $g - 0.13}] [expr {$s + 0.4}] [expr {$level + $g + 0.13}]}
 
-    # Widen the unused lower gate contacts to the minimum metal1 area, away from the drain
+    # Widen the unused lower gate contacts to the minimum metal1 area, away from the plate
     urect m1 [expr {$s - 0.54}] [expr {$level - $g - 0.115}] [expr {$s - 0.095}] [expr {$level - $g + 0.115}]
-    urect m1 [expr {$f - 0.4}] [expr {$level - 0.6}] [expr {$f + 0.4}] [expr {$level - 0.37}]
+    urect m1 [expr {$f - 0.145}] [expr {$level - 0.75}] [expr {$f + 0.145}] [expr {$level - 0.37}]
 
     # Take both switch sources down to the row's ground rail
     # The tabs on an active unit stop 0.3 um above the feet, because the bottom plate lies over the
@@ -110,11 +123,13 @@ proc unit {name x side y kind} {
     urect m1 [expr {$s + 0.53}] [expr {$::rail_edge + 0.25}] [expr {$s + 0.8}] $foot
 
     # Stack vias on the shared drain up to the bottom plate's tail, then join the follower's source
-    v2 [ux $s] [uy $level]
-    uv1 $s $level 0.26 0.32
-    set start [expr {$kind eq "on" ? $s - 0.185 : $s - 0.71}]
-    set end [expr {$kind eq "on" ? $f - 0.09 : $f + 0.35}]
-    urect m2 $start [expr {$level - 0.16}] $end [expr {$level + 0.16}]
+    v12_pair [ux $s] [uy $level]
+    if {$kind eq "on"} {
+        urect m2 $s [expr {$level - 0.07}] [expr {$f - 0.22}] [expr {$level + 0.07}]
+    } else {
+        # Keep the wide bar on the dummy, since it also encloses the dummy's via to ground
+        urect m2 [expr {$s - 0.71}] [expr {$level - 0.16}] [expr {$f + 0.35}] [expr {$level + 0.16}]
+    }
     uv1 [expr {$f - 0.22}] $level 0.26 0.32
 
     if {$kind eq "on"} {

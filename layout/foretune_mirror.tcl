@@ -179,6 +179,7 @@ if {[catch {
     proto unit_p_dummy pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
     proto cascode pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 0 botc 1
     proto cascode_dummy pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 1 botc 0
+    proto cascode_bank pfet_01v8 w 8 l 0.22 nf 17 guard 0 topc 0 botc 1
     proto unit_n nfet_01v8 w 10 l 1 nf 1 guard 0 topc 1 botc 0
     proto unit_n_dummy nfet_01v8 w 10 l 1 nf 1 guard 0 topc 0 botc 1
     proto half_p pfet_01v8 w 10 l 0.9 nf 1 guard 0 topc 0 botc 1
@@ -205,7 +206,11 @@ if {[catch {
     set rail_unit [expr {$y_unit - 6.2}]
     set rail_cascode [expr {$y_cascode + 5.4}]
     set tracks {i1 vbn iref vc nk en enb enk td tdb bstb bst rep repc vdd}
-    foreach net $tracks {set track($net) [expr {31.4 + 0.8 * [lsearch $tracks $net]}]}
+    foreach net $tracks {set track($net) [expr {32.2 + 0.8 * [lsearch $tracks $net]}]}
+
+    # Space i1 from its neighbour
+    # Every femtofarad on i1 loads the resonator, so its track keeps an empty one beside it.
+    set track(i1) 31.4
     set track(x1) 19.2
     set track(ib) 20.0
     set track(s1) 3.65
@@ -247,14 +252,19 @@ if {[catch {
             continue
         }
 
+        # Take an i1 unit to x1, whose cascodes sit in one bank
+        if {$kind eq "i1"} {
+            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track(x1)
+            v2 $x $track(x1)
+            continue
+        }
+
         # Stack the cascode on the unit
-        set name [dict get {i1 XPc1_ id XPcd in XPcin} $kind]
-        if {$kind eq "i1"} {append name $count}
+        set name [dict get {id XPcd in XPcin} $kind]
         set cascode [mos $name cascode [expr {$x + 0.255}] $y_cascode]
         set source [strip_via $cascode $x]
         rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $source
-        if {$kind eq "i1"} {v2 $x $track(x1)}
-        set out [dict get {i1 i1 id vbn in iref} $kind]
+        set out [dict get {id vbn in iref} $kind]
         set drain [expr {$x + 0.51}]
         set y_out [expr {[dict get $cascode d2] - 0.3}]
         v1 $drain $y_out
@@ -264,11 +274,51 @@ if {[catch {
     }
     set last [expr {[llength $units] - 1}]
 
+    # Draw the i1 cascode bank
+    # The 17 cascodes are one device of shared stripes beside the end dummy, which halves
+    # their drain junction and keeps the i1 trunk short. Sources run down to x1, drains up to i1.
+    set bank_right [expr {[col $last] - 1.0}]
+    set bank_x [expr {$bank_right - 8.5 * 0.51}]
+    set bank [mos XPc1 cascode_bank $bank_x $y_cascode]
+    set role x1
+    foreach strip [dict get $bank strips] {
+        if {$role eq "x1"} {
+            set source [strip_via $bank $strip]
+            rect m2 [expr {$strip - 0.13}] $track(x1) [expr {$strip + 0.13}] $source
+            v2 $strip $track(x1)
+            set role i1
+        } else {
+            set y_out [expr {[dict get $bank d2] - 0.3}]
+            v1 $strip $y_out
+            rect m2 [expr {$strip - 0.07}] $y_out [expr {$strip + 0.07}] $track(i1)
+            v2 $strip $track(i1)
+            lappend taps(i1) $strip
+            set role x1
+        }
+    }
+
+    # Join the bank's top gate contacts to vc
+    # Below L = 0.26 um the generator puts every other gate contact on top, so the bank has a second gate bar.
+    set bank_left [lindex [dict get $bank strips] 0]
+    set gate_top [expr {$y_cascode + 4.32}]
+    rect m1 [expr {$bank_left - 0.63}] [expr {$gate_top - 0.115}] [expr {[lindex [dict get $bank gates] end-1] + 0.145}] [expr {$gate_top + 0.115}]
+    v1 [expr {$bank_left - 0.5}] $gate_top
+    drop vc [expr {$bank_left - 0.5}] $gate_top
+
+    # Put a dummy cascode left of the bank
+    set x [expr {$bank_x - 8.5 * 0.51 - 1.0 - 0.51}]
+    mos mirror_dummy_cascode_bank cascode_dummy [expr {$x + 0.255}] [expr {$y_cascode + 0.36}]
+    rect m1 [expr {$x + 0.255 - 0.37}] [expr {$y_cascode + 4.0}] [expr {$x + 0.255 + 0.37}] [expr {$rail_cascode - 0.4}]
+
     # Join the unit and cascode gates
+    # Contacts on both sides centre the bank's diffusion, so the cascode bar steps down 0.18 um across it.
     set pad_unit [expr {$y_unit + 4.82 + 0.205}]
     rect m1 -1.7 $pad_unit [expr {[col [expr {$last - 1}]] + 1.025}] [expr {$pad_unit + 0.375}]
     set pad_cascode [expr {$y_cascode - 3.82 - 0.205}]
-    rect m1 [expr {[col 1] + 0.1}] [expr {$pad_cascode - 0.375}] 77.2 $pad_cascode
+    set gate_bottom [expr {$y_cascode - 4.32}]
+    rect m1 [expr {[col 9] + 0.1}] [expr {$pad_cascode - 0.375}] [expr {$bank_left - 0.4}] $pad_cascode
+    rect m1 [expr {$bank_left - 0.4}] [expr {$gate_bottom - 0.115}] [expr {$bank_right + 0.4}] [expr {$gate_bottom + 0.115}]
+    rect m1 [expr {$bank_right + 0.4}] [expr {$pad_cascode - 0.375}] 77.2 $pad_cascode
 
     # Draw the PMOS well and rails
     rect nwell [expr {[col 0] - 2.6}] [expr {$rail_unit - 0.6}] [expr {[col $last] + 2.8}] [expr {$rail_cascode + 0.6}]
@@ -277,7 +327,7 @@ if {[catch {
     rect m1 [expr {[col $last] + 2.6}] [expr {$rail_cascode - 0.4}] 78.3 [expr {$rail_cascode + 0.4}]
 
     # Run x1 and ib between the rows
-    rect m3 [expr {[col 1] - 0.25}] [expr {$track(x1) - 0.25}] [expr {[col [expr {$last - 1}]] + 0.25}] [expr {$track(x1) + 0.25}]
+    rect m3 [expr {[col 1] - 0.25}] [expr {$track(x1) - 0.25}] [expr {$bank_right + 0.25}] [expr {$track(x1) + 0.25}]
     rect m3 [expr {[col 11] - 0.25}] [expr {$track(ib) - 0.25}] 79.5 [expr {$track(ib) + 0.25}]
 
     # Strap the PMOS rails to vdd
@@ -390,10 +440,11 @@ if {[catch {
     }
 
     # Draw the boost switches
+    # XNbst sits at the PMOS row end, beside the cascode bank, so that i1 stays short.
     foreach {name key x left right} {
         XNsw switch 102.0 iref rep
         XNsc switch 104.0 vc repc
-        XNbst boost 106.0 vbn i1
+        XNbst boost 80.5 vbn i1
     } {
         set dev [n_at $name $key $x]
         lassign [dict get $dev strips] left_x right_x
@@ -401,7 +452,7 @@ if {[catch {
         drop $right $right_x [strip_via $dev $right_x]
         drop bst [expr {$x + 0.75}] [gate_via $dev [expr {$x + 0.75}]]
     }
-    rail p 83.0 108.6 $rail_misc
+    rail p 79.5 108.6 $rail_misc
     rect m1 108.6 [expr {$rail_misc - 0.24}] 147.8 [expr {$rail_misc + 0.24}]
 
     # Place the standard cells

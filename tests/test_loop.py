@@ -296,3 +296,63 @@ def test_unplaced_sample_sweep_fails(assemble, measure):
     code, figures, notes = measure("loop", folder)
     assert code == 1
     assert "loop_error_17.txt" in notes and "no crossing" in notes
+
+
+def test_composed_codes(assemble, measure):
+    # Code 0, the single bits and the pairs give the other 39 codes, checks agree
+    code, figures, notes = measure("loop", assemble("loop_composed"))
+    assert code == 0, notes
+    check_figures(figures, expected("loop_composed"))
+    assert "composed the other 39" in notes
+    assert "code 63: composition" in notes
+
+
+def test_composition_needs_its_pairs(assemble, measure):
+    # Without the pair files, the interaction with bit 5 leaves the checks apart
+    folder = assemble("loop_composed")
+    for name in ("loop_fine_40.txt", "loop_wide_40.txt"):
+        os.remove(folder / name)
+    (folder / "loop_composed.txt").write_text(
+        "basis 0 1 2 4 8 16 32 pairs 3 5 6 9 10 12 17 18 20 24 33 34 36 48 checks 31 56 63\n")
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert "code 56 simulated in full" in notes and "do not add" in notes
+
+
+def test_interaction_of_three_bits_fails(assemble, measure):
+    code, figures, notes = measure("loop", assemble("loop_composed", "loop_composed_apart"))
+    assert code == 1
+    assert "code 63 simulated in full" in notes and "do not add" in notes
+
+
+def test_composed_run_needs_h(assemble, measure):
+    folder = assemble("loop_composed")
+    path = folder / "loop_fine_08.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert "loop_fine_08.txt" in notes and "complex vector h" in notes
+
+
+def test_composed_run_refuses_a_stray_code(assemble, measure):
+    folder = assemble("loop_composed")
+    (folder / "loop_fine_07.txt").write_text((folder / "loop_fine_06.txt").read_text())
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert "loop_fine_07.txt is present" in notes
+
+
+@pytest.mark.parametrize("plan, message", [
+    ("basis 0 1 2 4 8 16 checks 63\n", "expected 0 1 2 4 8 16 32"),
+    ("basis 0 1 2 4 8 16 32 pairs 7 checks 63\n", "pairs must be codes of two bits"),
+    ("basis 0 1 2 4 8 16 32 checks 3 63\n", "loop_fine_05.txt is present too"),
+    ("basis 0 1 2 4 8 16 32 pairs 3\n", "expected 'basis"),
+    ("basis 0 1 2 4 8 16 32 checks\n", "checks must be codes"),
+])
+def test_composed_plan_is_read_strictly(assemble, measure, plan, message):
+    folder = assemble("loop_composed")
+    (folder / "loop_composed.txt").write_text(plan)
+    code, figures, notes = measure("loop", folder)
+    assert code == 1
+    assert message in notes

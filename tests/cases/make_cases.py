@@ -111,16 +111,21 @@ def loop_params(changes=None):
 
 def loop_expected(params, bank=tuple(range(64))):
     mains = [main_crossing(bank[code], params[code]) for code in range(64)]
-    f = np.array([m[0] for m in mains])
-    steps = f[:-1] - f[1:]
-    mean_step = (f[0] - f[-1]) / 63
 
     # Find the largest other crossing over every code
     spurious = 0.0
     for code in range(64):
         for frequency, gain in exact_crossings(bank[code], params[code]):
-            if abs(frequency - f[code]) > 1.0:
+            if abs(frequency - mains[code][0]) > 1.0:
                 spurious = max(spurious, gain)
+    return tuning_expected(mains, spurious), mains
+
+
+def tuning_expected(mains, spurious):
+    # Figures of 64 main crossings (frequency, gain, phase slope) and the largest other gain
+    f = np.array([m[0] for m in mains])
+    steps = f[:-1] - f[1:]
+    mean_step = (f[0] - f[-1]) / 63
     return {
         "gain_min": min(m[1] for m in mains),
         "span_ppm": (f[0] - f[-1]) / f[-1] * 1e6,
@@ -131,7 +136,7 @@ def loop_expected(params, bank=tuple(range(64))):
         "f_code0_hz": float(f[0]),
         "f_code63_hz": float(f[-1]),
         "qloaded_min": min(0.5 * m[0] * abs(m[2]) for m in mains),
-    }, mains
+    }
 
 
 def write_loop(folder, params, codes, mains, bank=tuple(range(64))):
@@ -204,6 +209,86 @@ def make_loop_cases():
     f = fine_grid(mains[5][0], 2.095e9, mains[5][0] * (1 + 300e-6), step=50e-6)
     write_sweep(os.path.join(folder, "loop_fine_05.txt"), f, loop_gain(f, 5, **params[5]))
     write_expected(folder, figures)
+
+
+# Composed loop cases: code 0, single bits, pairs and checks, as the loop bench writes them
+
+PLAN = "basis 0 1 2 4 8 16 32 pairs 3 5 6 9 10 12 17 18 20 24 33 34 36 40 48 checks 31 56 63\n"
+PAIR_C = -0.12e-15  # each lower bit's interaction with bit 5, as a released plate couples to a neighbour
+BYPASS = 0.01       # the small path from fb_in to fb_out that misses res
+
+
+def bank_c(code, triple=0.0):
+    bits = [bit for bit in range(6) if code >> bit & 1]
+    c = sum(C_UNIT * (1 << bit) for bit in bits)
+    if 5 in bits:
+        c += PAIR_C * sum(1 << bit for bit in bits if bit < 5)
+    if len(bits) >= 3:
+        c += triple
+    return c
+
+
+def composed_h(f, code, triple=0.0):
+    # v(res)/v(fb_in): the stage current over the admittance on res
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    ct = C0 + C_FIXED + bank_c(code, triple)
+    admittance = 1j * w * ct + 1 / LOOP["r_parallel"] + 1 / (RM + 1j * w * LM + 1 / (1j * w * CM))
+    s = 1j * np.asarray(f, dtype=float)
+    shaping = (s / LOOP["f_high_pass"]) / (1 + s / LOOP["f_high_pass"]) / (1 + s / LOOP["f_low_pass"]) ** 2
+    return LOOP["gain"] * shaping / admittance
+
+
+def composed_t(f, code, triple=0.0):
+    return BYPASS + composed_h(f, code, triple)
+
+
+def composed_crossings(code, low=1e3, high=2e10):
+    grid = np.unique(np.concatenate((np.geomspace(low, high, 40001), np.linspace(2.05e9, 2.2e9, 150001))))
+    t = composed_t(grid, code)
+    found = []
+    for k in np.nonzero(np.signbit(t.imag[:-1]) != np.signbit(t.imag[1:]))[0]:
+        f = brentq(lambda v: composed_t(v, code).imag, grid[k], grid[k + 1], xtol=1e-6, rtol=1e-15)
+        value = composed_t(f, code)
+        if value.real > 0:
+            step = f * 1e-7
+            slope = (np.angle(composed_t(f + step, code)) - np.angle(composed_t(f - step, code))) / (2 * step)
+            found.append((f, float(value.real), slope))
+    return found
+
+
+def composed_expected():
+    mains = []
+    spurious = 0.0
+    for code in range(64):
+        crossings = composed_crossings(code)
+        main = max([c for c in crossings if 2.11e9 < c[0] < 2.2e9], key=lambda c: c[1])
+        mains.append(main)
+        spurious = max([spurious] + [c[1] for c in crossings if abs(c[0] - main[0]) > 1.0])
+    return tuning_expected(mains, spurious)
+
+
+def write_composed(folder, codes, triple=0.0):
+    with open(os.path.join(folder, "loop_composed.txt"), "w", encoding="ascii") as stream:
+        stream.write(PLAN)
+    fine = np.linspace(2.095e9, 2.15e9, 111)
+    wide = np.concatenate((1e3 * 10 ** (np.arange(73) / 10), [2e10]))
+    for code in codes:
+        for kind, f in (("fine", fine), ("wide", wide)):
+            t, h = composed_t(f, code, triple), composed_h(f, code, triple)
+            write_table(os.path.join(folder, f"loop_{kind}_{code:02d}.txt"), ["frequency", "t", "t", "h", "h"],
+                        [f, t.real, t.imag, h.real, h.imag], [".10e", ".9e", ".9e", ".9e", ".9e"])
+
+
+def make_composed_cases():
+    codes = [int(word) for word in PLAN.split() if word.isdigit()]
+    folder = fresh("loop_composed")
+    write_composed(folder, codes)
+    write_expected(folder, composed_expected())
+
+    # Code 63 with an interaction of three bits that the pairs do not hold
+    folder = fresh("loop_composed_apart")
+    write_composed(folder, [63], triple=2e-15)
+    write_expected(folder, {"error_code": 63})
 
 
 # Start-up cases
@@ -399,6 +484,7 @@ def make_noise_cases():
 
 if __name__ == "__main__":
     make_loop_cases()
+    make_composed_cases()
     make_startup_cases()
     make_bias_cases()
     make_noise_cases()

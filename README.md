@@ -26,7 +26,8 @@ Stage 1 is a cascoded common-source stage whose drain is the resonator node `res
 device (16 unit fingers, nfet_01v8 W = 2 um, L = 0.15 um) sits on a long NMOS source in the
 mirror, and a 1 pF MOS capacitor bypasses the source at fp. The PMOS output `i1` of the
 mirror feeds `res`, and a long trim device, whose gate sees `res` through 100 kohm, sinks the
-remainder and so holds `res` near 0.9 V. Stage 2 is AC-coupled from `res`, sits on its own
+remainder and so holds `res` near 0.9 V. While `ready` is low, a pfet joins the bias node `nb`
+to `res`, so that `i1` charges the bias bypasses before the stages start. Stage 2 is AC-coupled from `res`, sits on its own
 long source (24 units) with its own bypass, is cascoded, and drives `fb_out` through a
 res_high_po load. `fb_out` returns to the stage-1 gate through a MIM high-pass, and the top
 cell joins `fb_out` to `fb_in`. Two inversions close the loop with zero phase only where the
@@ -53,8 +54,9 @@ an AC-coupled, self-biased inverter on `res` with two buffers, loaded by the div
 
 The amplifier, the mirror and the bank are drawn in Magic from the kit's device generators
 by one Tcl script each in `layout/`. Each passes DRC, LVS and extraction in its own
-configuration, with one row simulated on its extracted netlist. The locked rows run on the
-schematics in CI and on the extracted core with `make extracted`. The bank
+configuration, with one row simulated on its extracted netlist. Every locked row is judged
+in CI with these three blocks simulated from their extracted netlists (capacitance only);
+the bias and the squarer are not drawn and run from their schematics. The bank
 is an 8 x 8 common-centroid array of the 63 units and one dummy inside a ring of dummy
 units, with the top plates joined by a symmetric metal4 grid. The mirror's PMOS units, their
 cascodes and the NMOS stage sources are interdigitated in rows of their own with dummies at
@@ -155,7 +157,7 @@ sign-off command installed on the design machines. Only a run whose last line re
 in `signoff/pending`.
 
 ```
-make run     # schematic at typical: frequency at all 64 codes and the start-up transient, plots in build/run/
+make run     # drawn core at typical: frequency at all 64 codes and the start-up transient, plots in build/run/
 make test    # measurement tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
@@ -165,12 +167,11 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | Draws the amplifier, mirror and bank into build/layout/ |
-| `make extracted` | Runs every locked row on the extracted core, outside CI (several CPU-hours) |
 | `make plots` | Copies the plots of the last `make run` into doc/ |
 | `make gain-chain` | Tabulates the loop's gain chain at ss into doc/gain_chain.rst |
 
 The configurations are `signoff/foretune.toml` (kind models: every row of the specification,
-on the schematics) and one configuration of kind analog
+on the extracted core) and one configuration of kind analog
 for each drawn block (`foretune_amp`, `foretune_mirror`, `foretune_bank`), with its DRC, LVS
 and one row on the block alone. The rows of the block configurations are the project's, so
 signoff notes that their limits are not locked. `signoff/crossed/` holds a configuration of
