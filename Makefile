@@ -1,12 +1,13 @@
 # Foretune build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout signoff plots gain-chain clean
+.PHONY: run test pytest layout signoff plots layout-plots gain-chain clean
 
 # Simulate the drawn core at typical and plot frequency against code and start-up
 run: layout
@@ -37,6 +38,12 @@ signoff: layout
 # Refresh the committed plots from a finished make run
 plots:
 	cp $(RUN)/freq_vs_code.png $(RUN)/startup.png doc/
+
+# Render the drawn blocks into doc/ with KLayout (PYTHON_EXE has its module)
+layout-plots: layout
+	for block in amp bank mirror; do \
+		$(KLAYOUT_PYTHON) layout/render.py build/layout/foretune_$$block.gds doc/layout_$$block.png || exit 1; \
+	done
 
 # Tabulate the loop's gain chain at ss into doc/gain_chain.rst
 gain-chain:

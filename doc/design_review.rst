@@ -167,9 +167,10 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb), the pre-charge switch made a pfet
        so that ``nb`` follows ``res`` instead of stopping a threshold below its gate, and Ccn
        halved to 1 pF. On the schematic at ss, 85 C, code 63 start-up fell from about 505 to
-       405 ns. On the extracted core it is 566 ns, still missed. On the schematic a ``ready``
-       timer half as long changed nothing, because the stages' bias, not the kick, holds the loop back for
-       about 100 ns after ``ready``. Not done: holding the regulator at rest until ``ready``.
+       405 ns. On the extracted core it is 565 ns, still missed. On the schematic a ``ready``
+       timer half as long changed nothing, because the stages' bias, not the kick, holds the
+       loop back for about 100 ns after ``ready``. Not done: holding the regulator at rest
+       until ``ready``.
      - startup bench at ss, 0 and 85 C, codes 0 and 63 (row startup)
    * - N2
      - The regulated carrier still reached 0.35 V at ss, 85 C, code 0, and MC, M1 and M2 spent

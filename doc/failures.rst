@@ -475,8 +475,9 @@ Fix
    bars (gain 2.82 to 3.07 with the amplifier alone extracted); the mirror as in the entry
    below (span 2888 to 3057 with the mirror alone); and the bank with its drains' metal1 on
    the middle half and a slimmer follower pad (span 2578 to 2633 with the bank alone). With
-   all three extracted, the gain at ss, 85 C is 3.02 and the span at ff, 85 C 2502 ppm. Both
-   rows are met, with none of the 15 % margin aimed for.
+   all three extracted, the clean-clone CI run of commit 29c5e09 gave a gain of 3.02 at ss,
+   85 C and a span of 2501 ppm at ff, 85 C. Both rows are met, with none of the 15 % margin
+   aimed for.
 Run
    ``signoff sim signoff/foretune.toml loop --corner ss,ff --at temp=85 --samples 0`` for each
    attempt, the same on scratch configurations with one block's layout key each, and the
@@ -568,7 +569,8 @@ Fix
    The start-up and noise transients run in 30 ps steps, with records set by the supply, and
    the wide sweeps take ten points a decade. With the extracted core in CI, a sign-off of
    ``signoff/foretune.toml`` on this machine's eight cores took 128 CPU-minutes, 82 of them in
-   the start-up bench, 26 in the loop bench and 19 in the noise bench.
+   the start-up bench, 26 in the loop bench and 19 in the noise bench, and the clean-clone CI
+   run of commit 29c5e09 printed 1229 s of wall time and 129 CPU-minutes.
 Run
-   The clean-clone CI runs of commits d81e5ae, a0904dc and 1a98e42 as printed by ``.ci/run``,
-   and ``signoff run signoff/foretune.toml`` on the extracted core, timed.
+   The clean-clone CI runs of commits d81e5ae, a0904dc, 1a98e42 and 29c5e09 as printed by
+   ``.ci/run``, and ``signoff run signoff/foretune.toml`` on the extracted core, timed.

@@ -79,74 +79,82 @@ the row ends. The amplifier interleaves stage 1 with its one-finger replica.
 
 ## Results
 
-The rows below come from the clean-clone CI run of commit 1a98e42 (`bash .ci/run`, which ends
-with `signoff run` on each configuration) at the tt, ss (1.62 V, res and cap high) and ff
-(1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for both, with 30
-fixed-seed mismatch samples at tt for the rows that have them. In that run every block is
-simulated from its schematic, and the bank's schematic no longer carries estimated wiring,
-since its layout now holds the wiring. The drawn amplifier, mirror and bank pass DRC, LVS and
-extraction in their own configurations, but the locked rows are not judged on the extracted
-core in CI (see `extracted_core` in `signoff/pending`). Rows not met are listed with their
-reasons in `signoff/pending`.
+The rows below are copied from `build/signoff/foretune/spec/table.md` of the clean-clone CI run
+of commit 29c5e09 (`bash .ci/run`, which ends with `signoff run` on each configuration), at the
+tt, ss (1.62 V, res and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C
+where a row asks for both, with 30 fixed-seed mismatch samples at tt for the rows that have
+them. The amplifier, the mirror and the bank are simulated from their extracted layouts
+(wiring capacitance, no resistance), and the bias and the squarer, which are not drawn, from
+their schematics; signoff therefore labels every row "on the schematic". Rows not met are
+listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes | at least 3 | 3.6479 | V/V | ss temp=85 | 3.6479 | 7.4374 | met on the schematic |
-| Tuning span from code 0 to code 63 | at least 2500 | 3140.9 | ppm | ff temp=85 | 3140.9 | 4216.7 | met on the schematic |
-| Largest loop gain at any other zero-phase crossing, 1 kHz to 20 GHz, every code (3 dB margin) | at most 0.7 | 0.54031 | V/V | ss temp=0 | 0.50139 | 0.54031 | met on the schematic |
-| Smallest bank step over the mean step, every sample | at least 0.5 | 0.76417 |  | tt sample 8 | 0.76417 | 0.77287 | met on the schematic |
-| Largest bank step over the mean step, every sample | at most 1.6 | 1.3055 |  | tt sample 14 | 1.2902 | 1.3055 | met on the schematic |
+| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes | at least 3 | 3.0188 | V/V | ss temp=85 | 3.0188 | 7.2167 | met on the schematic |
+| Tuning span from code 0 to code 63 | at least 2500 | 2501.3 | ppm | ff temp=85 | 2501.3 | 3429.6 | met on the schematic |
+| Largest loop gain at any other zero-phase crossing, 1 kHz to 20 GHz, every code (3 dB margin) | at most 0.7 | 0.51894 | V/V | ss temp=0 | 0.47979 | 0.51894 | met on the schematic |
+| Smallest bank step over the mean step, every sample | at least 0.5 | 0.77768 |  | tt sample 15 | 0.77768 | 0.78584 | met on the schematic |
+| Largest bank step over the mean step, every sample | at most 1.6 | 1.2964 |  | tt sample 3 | 1.2811 | 1.2964 | met on the schematic |
 | Codes whose frequency does not fall below the previous code's, every sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Branch-to-branch bias current mismatch, sigma | at most 1 | 0.35801 | % | tt, sigma of 30 samples | 0.35801 | 0.35801 | met on the schematic |
-| Reference and mirror outputs within 5% of settled, from the enable edge and from the supply crossing 90% during a 10 us ramp | at most 200 | 48.767 | ns | ss | 30.093 | 48.767 | met on the schematic |
-| Sustaining-stage gm at typical | at least 0 | 0.0043954 | S | tt | 0.0043954 | 0.0043954 | met on the schematic (stretch) |
-| Lowest sustaining-stage gm over corners and temperature | at least 0 | 0.0037652 | S | ss temp=85 | 0.0037652 | 0.0050719 | met on the schematic (stretch) |
-| Highest sustaining-stage gm over corners and temperature | at most 1 | 0.0050719 | S | ff temp=0 | 0.0037652 | 0.0050719 | met on the schematic (stretch) |
-| Enable to 90% of the settled tank amplitude, worse of codes 0 and 63 | at most 500 | 496.84 | ns | ss temp=85 | 166 | 496.84 | met on the schematic |
-| Divider-input swing in steady oscillation, share of the supply, codes 0 and 63 | at least 90 | 95.781 | % | ss temp=0 | 95.781 | 109.01 | met on the schematic |
-| Tuning span measured on the running oscillator, code 0 to code 63 | at least 2500 | 3587.2 | ppm | tt | 3587.2 | 3587.2 | met on the schematic |
-| Supply current while oscillating, worse of codes 0 and 63 | at most 1.8 | 1.6449 | mA | tt | 1.6449 | 1.6449 | met on the schematic |
+| Branch-to-branch bias current mismatch, sigma | at most 1 | 0.40274 | % | tt, sigma of 30 samples | 0.40274 | 0.40274 | met on the schematic |
+| Reference and mirror outputs within 5% of settled, from the enable edge and from the supply crossing 90% during a 10 us ramp | at most 200 | 43.619 | ns | ss | 29.793 | 43.619 | met on the schematic |
+| Sustaining-stage gm at typical | at least 0 | 0.0044843 | S | tt | 0.0044843 | 0.0044843 | met on the schematic (stretch) |
+| Lowest sustaining-stage gm over corners and temperature | at least 0 | 0.0038096 | S | ss temp=85 | 0.0038096 | 0.0052109 | met on the schematic (stretch) |
+| Highest sustaining-stage gm over corners and temperature | at most 1 | 0.0052109 | S | ff temp=0 | 0.0038096 | 0.0052109 | met on the schematic (stretch) |
+| Enable to 90% of the settled tank amplitude, worse of codes 0 and 63 | at most 500 | 564.7 | ns | ss temp=85 | 196.58 | 564.7 | missed on the schematic |
+| Divider-input swing in steady oscillation, share of the supply, codes 0 and 63 | at least 90 | 100.02 | % | ss temp=0 | 100.02 | 107.71 | met on the schematic |
+| Tuning span measured on the running oscillator, code 0 to code 63 | at least 2500 | 2931 | ppm | tt | 2931 | 2931 | met on the schematic |
+| Supply current while oscillating, worse of codes 0 and 63 | at most 1.8 | 1.6457 | mA | tt | 1.6457 | 1.6457 | met on the schematic |
 | Output periods outside 1.5 +- 0.1 input periods, and missing ones, over 60 input cycles at 2.3 GHz counted at the source | at most 0 |  |  |  |  |  | not measured |
 | Model frequency against the transistors, worst of the 64 codes | at most 10 |  | ppm |  |  |  | not measured |
-| Phase noise at 100 kHz offset, Leeson estimate from .noise and the resonator Q | at most -120 | -120.93 | dBc/Hz | ff | -124.34 | -120.93 | met on the schematic (stretch) |
+| Phase noise at 100 kHz offset, Leeson estimate from .noise and the resonator Q | at most -120 | -123.29 | dBc/Hz | ff | -125.07 | -123.29 | met on the schematic (stretch) |
 | Self-checking lookup bench around the oscillator model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Router violations of the lookup's routed layout | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Released bank plate within 5% of its settled level after a change from code 32 to 31 | at most 1000 | 442.35 | ns | ss | 160.58 | 442.35 | met on the schematic |
-| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes, every mismatch sample | at least 3 | 4.0334 | V/V | tt sample 25 | 4.0334 | 7.5566 | met on the schematic |
+| Released bank plate within 5% of its settled level after a change from code 32 to 31 | at most 1000 | 449.86 | ns | ss | 185.36 | 449.86 | met on the schematic |
+| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes, every mismatch sample | at least 3 | 3.5777 | V/V | tt sample 25 | 3.5777 | 6.8985 | met on the schematic |
 
-On the extracted core, which CI does not run, the loop bench gave a lowest loop gain of 2.69
-at ss, 85 C (limit 3), a span of 2322 ppm at ff, 85 C (limit 2500) and a largest other
-crossing of 0.48, from `signoff sim signoff/extracted/foretune_extracted.toml loop --corner
-ss,ff --at temp=85 --samples 0`. Both misses are open items.
+Loop gain and span are met on the extracted core, but without the 15 % margin aimed for:
+3.02 at ss, 85 C against 3, and 2501 ppm at ff, 85 C against 2500. Start-up at ss is missed
+(565 ns at 85 C, 507 ns at 0 C, against 500 ns). The CI run took 1229 s of wall time and
+129 CPU-minutes on this machine's eight cores. The design failures page gives the
+attempts behind each.
+
+Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
+other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
+which adds bit by bit except where a released plate couples to its neighbours. Codes 31 and
+63 are held to their composition within 0.4 ppm in every run (0.2 and 0.003 ppm at tt on the
+extracted core).
 
 ![Frequency against code](doc/freq_vs_code.png)
 
-The plot above and the one below come from `make run` at tt and 27 C on the schematic. In the
-start-up bench each code starts from an operating point with `en` low and an empty resonator,
-`en` rises at 10 ns and `ready` fires the kick about 75 ns later. The amplitude regulator then
-holds the carrier near 0.3 V.
+The plot above and the one below come from `make run` at tt and 27 C on the extracted core.
+In the start-up bench each code starts from an operating point with `en` low and an empty
+resonator, `en` rises at 10 ns and `ready` fires the kick about 80 ns later. The amplitude
+regulator then holds the carrier near 0.3 V.
 
 ![Start-up from enable](doc/startup.png)
 
-Other figures of the same `make run`, schematic, tt, 27 C:
+Other figures of the same `make run`, extracted core, tt, 27 C:
 
 | Figure | Value |
 |---|---|
-| Start-up time, enable to 90 % | 267 ns (worse of codes 0 and 63) |
-| Settled amplitude on `res` | 0.315 V (code 0), 0.287 V (code 63) |
-| Least drain-source voltage over a cycle | 164 mV (stage-1 cascode), 140 mV (stage-1 gm device) |
-| Room under the mirror at the carrier's peak | 571 mV |
-| Kick ring on `res` after `ready` | 0.68 mV |
-| Supply current while oscillating | 1.647 mA |
+| Lowest loop gain over the 64 codes | 5.18 |
+| Span, code 0 to code 63 (small signal) | 2958 ppm |
+| Start-up time, enable to 90 % | 329 ns (worse of codes 0 and 63) |
+| Settled amplitude on `res` | 0.319 V (code 0), 0.284 V (code 63) |
+| Least drain-source voltage over a cycle | 139 mV (stage-1 cascode), 138 mV (stage-1 gm device) |
+| Room under the mirror at the carrier's peak | 572 mV |
+| Kick ring on `res` after `ready` | 0.12 mV (code 0), 10.5 mV (code 63) |
+| Supply current while oscillating | 1.646 mA |
 
 The phase noise is a Leeson estimate from the amplifier's `.noise` at code 63, the loaded Q of
 the loop, and the carrier amplitude that the same bench takes from its own closed-loop
 transient. ngspice adds no device noise in transient, so no transient noise was run. The
-gain chain at ss is tabulated in doc/gain_chain.rst, the crossed corners in
-doc/crossed_corners.rst.
+gain chain at ss (schematic) is tabulated in doc/gain_chain.rst, the crossed corners
+(schematic) in doc/crossed_corners.rst.
 
 ## Use
 
@@ -168,6 +176,7 @@ Other targets:
 |---|---|
 | `make layout` | Draws the amplifier, mirror and bank into build/layout/ |
 | `make plots` | Copies the plots of the last `make run` into doc/ |
+| `make layout-plots` | Renders the drawn blocks into doc/ with KLayout's Python module (`$PYTHON_EXE`) |
 | `make gain-chain` | Tabulates the loop's gain chain at ss into doc/gain_chain.rst |
 
 The configurations are `signoff/foretune.toml` (kind models: every row of the specification,
