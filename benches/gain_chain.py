@@ -232,8 +232,9 @@ def main_program():
 
     lines = ["Gain chain", "==========", "",
              "This page is written by ``benches/gain_chain.py`` (``make gain-chain``) from ``signoff sim``",
-             "runs of the schematic at the two cases that bound the loop: ss, 85 C at code 63, where the",
-             "tank is lowest, and ss, 0 C at code 0, where the low-frequency crossing is largest. Each",
+             "runs of the schematic committed with this page, at the two cases that bound the loop:",
+             "ss, 85 C at code 63, where the tank is lowest, and ss, 0 C at code 0, where the",
+             "low-frequency crossing is largest. Each",
              "branch on ``res`` is read through its own zero-volt source while ``res`` is driven alone,",
              "at the peak of the tank. The factors come from the broken loop, as in the loop bench, at",
              "fp and at the largest other zero-phase crossing. Their phases show the poles: the",

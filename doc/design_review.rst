@@ -167,10 +167,10 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - Cb cut to 1.4 pF (about 18 ns through Mr1 and Rb), the pre-charge switch made a pfet
        so that ``nb`` follows ``res`` instead of stopping a threshold below its gate, and Ccn
        halved to 1 pF. On the schematic at ss, 85 C, code 63 start-up fell from about 505 to
-       405 ns. On the extracted core it is 565 ns, still missed. On the schematic a ``ready``
-       timer half as long changed nothing, because the stages' bias, not the kick, holds the
-       loop back for about 100 ns after ``ready``. Not done: holding the regulator at rest
-       until ``ready``.
+       405 ns. On the extracted core it is 565 ns in the clean-clone CI run of 29c5e09, still
+       missed. On the schematic a ``ready`` timer half as long changed nothing, because the
+       stages' bias, not the kick, holds the loop back for about 100 ns after ``ready``. Not
+       done: holding the regulator at rest until ``ready``.
      - startup bench at ss, 0 and 85 C, codes 0 and 63 (row startup)
    * - N2
      - The regulated carrier still reached 0.35 V at ss, 85 C, code 0, and MC, M1 and M2 spent
@@ -263,13 +263,14 @@ The drawn blocks changed the circuit in the points below, each checked by the ru
        divides the coupling.
      - loop bench on the extracted core; the amplifier's LVS
    * - The 17 cascodes of ``i1`` are one 17-finger device with shared stripes.
-     - Separate drain stripes and a long trunk put 57.8 fF of wiring and 40 um2 of junction on
-       ``res``.
+     - In the first extracted mirror, separate drain stripes and a long trunk put 57.8 fF of
+       wiring and 40 um2 of junction on ``res``.
      - loop bench (span), the mirror's own configuration (stage_mismatch, LVS)
    * - The pre-charge switch on ``nb`` is a pfet gated by ``ready``, and Ccn is 1 pF.
      - The nfet left ``nb`` 0.2 V short, and the cascode bias chain took about 200 ns to settle
        at ss, 85 C (N1).
      - startup bench
    * - The bank's switch drains carry metal1 on their middle half only, with paired vias.
-     - The drain's metal1 beside the grounded sources put 1.0 fF on each plate.
+     - In the first extracted bank, the drain's metal1 beside the grounded sources put 1.0 fF
+       on each plate.
      - bank configuration (bank_span), loop bench (span), codestep bench

@@ -504,6 +504,29 @@ Run
    ``signoff sim`` of the loop bench at ff and ss, 85 C on a scratch configuration with only
    the mirror's layout key, and ``signoff run signoff/foretune_mirror.toml``.
 
+Layout slips while redrawing the core
+-------------------------------------
+
+Symptom
+   While the three blocks were redrawn for less wiring, the block configurations failed
+   several times: LVS of the mirror with the 17-finger cascode's top gate contacts left
+   floating, DRC m1.2 where its gate bar came 0.085 um from the stripes, DRC of the amplifier
+   (mcon spacing and length) after the first drain contacts on part of each strip, capm.11,
+   capm.2b_a and metal3/metal4 spacing after its MIMs were flipped inside their old
+   footprints, and LU.2 with a taller gap between its stage rows.
+Cause
+   Below L = 0.26 um the kit's generator puts every other gate contact on top; the generator's
+   first strip is a drain, so the contact offsets had the wrong sign; the flipped MIMs came
+   within 1.34 um of unrelated metal3; the taller gap put n-diffusion more than 15 um from a
+   p-tap.
+Fix
+   A second gate bar on top of the cascode, stepped 0.18 um down across it; the offsets'
+   signs swapped and the dummy's shared strip left uncontacted; the MIM footprints grown
+   outward with their drops moved away from the plates; the row gap restored.
+Run
+   ``signoff run`` of signoff/foretune_mirror.toml and signoff/foretune_amp.toml after each
+   change, each ending SIGNOFF PASS at the last.
+
 Divider-input swing short at ss, 0 C on the extracted core
 ---------------------------------------------------------
 

@@ -235,7 +235,7 @@ def _same_grid(label, freq, grid, grid_label):
                            f"{grid_label} ({len(grid)} points from {grid[0]:.4e} to {grid[-1]:.4e} Hz)")
 
 
-def compose(sweeps, response, code):
+class Composition:
     # 1/H of code 0, plus the change that each set bit makes, plus each pair's interaction
     # H = v(res)/v(fb_in): the bank is a one-port on res, so 1/H is linear in its
     # admittance. Bits add alone in the schematic; in the drawn bank a released
@@ -244,25 +244,34 @@ def compose(sweeps, response, code):
     # T = v(fb_out)/v(fb_in) is a + b H at each frequency, with a the small path
     # that bypasses res (through the shared bias node), fitted through the
     # simulated changes from code 0.
-    inverse = 1.0 / response[0]
-    single = {bit: 1.0 / response[1 << bit] - inverse for bit in range(6)}
-    total = inverse.copy()
-    bits = [bit for bit in range(6) if code >> bit & 1]
-    for bit in bits:
-        total += single[bit]
-    for first in bits:
-        for second in bits:
-            pair = 1 << first | 1 << second
-            if first < second and pair in response:
-                total += 1.0 / response[pair] - inverse - single[first] - single[second]
-    return sweeps[0] + line_slope(sweeps, response) * (1.0 / total - response[0])
+    def __init__(self, sweeps, responses):
+        self.t0 = sweeps[0]
+        self.h0 = responses[0]
+        self.inverse = 1.0 / self.h0
+        self.single = {bit: 1.0 / responses[1 << bit] - self.inverse for bit in range(6)}
+        self.pairs = {}
+        for code, response in responses.items():
+            bits = [bit for bit in range(6) if code >> bit & 1]
+            if len(bits) == 2:
+                self.pairs[code] = 1.0 / response - self.inverse - self.single[bits[0]] - self.single[bits[1]]
+        self.slope = line_slope(sweeps, responses)
+
+    def __call__(self, code):
+        total = self.inverse.copy()
+        for bit in range(6):
+            if code >> bit & 1:
+                total += self.single[bit]
+        for pair, interaction in self.pairs.items():
+            if code & pair == pair:
+                total += interaction
+        return self.t0 + self.slope * (1.0 / total - self.h0)
 
 
-def line_slope(sweeps, response):
+def line_slope(sweeps, responses):
     # Least-squares slope of T against H through code 0, at each frequency
-    moved = [code for code in response if code and code in sweeps]
+    moved = [code for code in responses if code]
     d_t = np.array([sweeps[code] - sweeps[0] for code in moved])
-    d_h = np.array([response[code] - response[0] for code in moved])
+    d_h = np.array([responses[code] - responses[0] for code in moved])
     power = np.sum(np.abs(d_h) ** 2, axis=0)
     cross = np.sum(np.conj(d_h) * d_t, axis=0)
     return np.divide(cross, power, out=np.zeros_like(cross), where=power > 0)
@@ -287,27 +296,27 @@ def load_sweeps(folder, kinds, codes, shared):
     return grids, sweeps, responses
 
 
-def check_composition(grids, sweeps, responses, direct, checks, kinds):
+def check_composition(grids, direct, composed, checks, kinds):
     # Hold each check code, simulated in full, to its composition
     lines = []
     for code in checks:
         label = f"loop_fine_{code:02d}.txt"
         try:
             simulated, _ = main_crossing(grids["fine"][code], direct["fine"][code])
-            composed, _ = main_crossing(grids["fine"][0], compose(sweeps["fine"], responses["fine"], code))
+            estimate, _ = main_crossing(grids["fine"][0], composed["fine"](code))
         except MeasureError as error:
             raise MeasureError(f"{label}: {error}") from None
-        shift = (composed.frequency / simulated.frequency - 1) * 1e6
-        gain = composed.gain / simulated.gain - 1
+        shift = (estimate.frequency / simulated.frequency - 1) * 1e6
+        gain = estimate.gain / simulated.gain - 1
         if abs(shift) > CHECK_PPM or abs(gain) > CHECK_GAIN_REL:
             raise MeasureError(f"code {code} simulated in full crosses at {simulated.frequency:.9e} Hz with gain "
                                f"{simulated.gain:.5g}, its composition from code 0, the single bits and the pairs at "
-                               f"{composed.frequency:.9e} Hz ({shift:+.3f} ppm) with gain {composed.gain:.5g} "
+                               f"{estimate.frequency:.9e} Hz ({shift:+.3f} ppm) with gain {estimate.gain:.5g} "
                                f"({gain * 100:+.3f} %): the bits do not add on res")
         line = f"code {code}: composition {shift:+.4f} ppm, gain {gain * 100:+.4f} %"
         if "wide" in kinds:
             direct_t = direct["wide"][code]
-            error = np.abs(compose(sweeps["wide"], responses["wide"], code) - direct_t) / np.maximum(np.abs(direct_t), 1e-3)
+            error = np.abs(composed["wide"](code) - direct_t) / np.maximum(np.abs(direct_t), 1e-3)
             worst = int(np.argmax(error))
             if error[worst] > CHECK_GAIN_REL:
                 raise MeasureError(f"loop_wide_{code:02d}.txt: composition differs by {error[worst] * 100:.3f} % "
@@ -353,12 +362,9 @@ def measure(folder):
     checked = []
     if plan:
         # Compose from the basis alone, so that the checks stay independent of it
-        direct = sweeps
-        sweeps = {kind: {code: direct[kind][code] for code in plan[0]} for kind in kinds}
-        responses = {kind: {code: responses[kind][code] for code in plan[0]} for kind in kinds}
-        checked = check_composition(grids, sweeps, responses, direct, plan[1], kinds)
-        for kind in kinds:
-            sweeps[kind].update({code: direct[kind][code] for code in plan[1]})
+        composed = {kind: Composition({code: sweeps[kind][code] for code in plan[0]},
+                                      {code: responses[kind][code] for code in plan[0]}) for kind in kinds}
+        checked = check_composition(grids, sweeps, composed, plan[1], kinds)
 
     mains = []
     several = []
@@ -367,7 +373,7 @@ def measure(folder):
         # Simulated codes stand as run, the rest are composed
         label = f"loop_fine_{code:02d}.txt" if code in simulated else f"code {code} composed"
         fine_f = grids["fine"][code if code in simulated else 0]
-        fine_t = sweeps["fine"][code] if code in simulated else compose(sweeps["fine"], responses["fine"], code)
+        fine_t = sweeps["fine"][code] if code in simulated else composed["fine"](code)
 
         # Find the main crossing in the fine sweep
         try:
@@ -383,7 +389,7 @@ def measure(folder):
 
         # Find the largest other crossing
         wide_label = f"loop_wide_{code:02d}.txt" if code in simulated else f"code {code} composed"
-        wide_t = sweeps["wide"][code] if code in simulated else compose(sweeps["wide"], responses["wide"], code)
+        wide_t = sweeps["wide"][code] if code in simulated else composed["wide"](code)
         try:
             other = spurious_crossing(grids["wide"][0], wide_t, fine_f, fine_t, main)
         except MeasureError as error:

@@ -82,22 +82,22 @@ def read(path, min_rows=MIN_ROWS, scale=True):
     return Table(path, names, data)
 
 
+def _pairs(table):
+    # Indices of adjacent columns of one name, the real and imaginary parts
+    return [index for index in range(1, len(table.names) - 1) if table.names[index] == table.names[index + 1]]
+
+
 def complex_vector(table):
-    # Find adjacent columns of one name, the real and imaginary parts
-    pairs = [index for index in range(1, len(table.names) - 1)
-             if table.names[index] == table.names[index + 1]]
+    pairs = _pairs(table)
     if len(pairs) > 1:
         pairs = [index for index in pairs if table.names[index] == "t"]
     if len(pairs) != 1:
         table.fail(f"expected one complex vector (two columns of one name), header is {' '.join(table.names)}")
-    index = pairs[0]
-    return table.data[:, index] + 1j * table.data[:, index + 1]
+    return named_complex(table, table.names[pairs[0]])
 
 
 def named_complex(table, name):
-    # The two adjacent columns of one name, real then imaginary
-    pairs = [index for index in range(1, len(table.names) - 1)
-             if table.names[index] == name and table.names[index + 1] == name]
+    pairs = [index for index in _pairs(table) if table.names[index] == name]
     if len(pairs) != 1:
         table.fail(f"expected one complex vector {name} (two columns of that name), header is "
                    f"{' '.join(table.names)}")
