@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout signoff plots layout-plots gain-chain clean
+.PHONY: run test pytest layout model signoff plots layout-plots gain-chain clean
 
 # Simulate the drawn core at typical and plot frequency against code and start-up
 run: layout
@@ -16,7 +16,7 @@ run: layout
 	$(PYTHON) -m foretune plot-startup $(RUN)/spec/startup/tt_temp_27.0 $(RUN)/startup.png
 
 # Measurement tests, the drawn core, then sign-off of every configuration
-test: pytest layout signoff
+test: pytest layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -29,7 +29,14 @@ build/layout/%.mag: layout/%.tcl
 	$(MAGIC) $< </dev/null
 	@test -f $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
-signoff: layout
+# Compile the Verilog-A model for ngspice
+model: build/model/foretune.osdi
+
+build/model/foretune.osdi: model/foretune.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: layout model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -49,6 +49,10 @@ Vinj fb_in 0 dc 0 ac 1
 * Mismatch flag from the kit's switch, read once below
 Vmm mm_flag 0 {MC_MM_SWITCH}
 
+* Wide sweeps on; the model bench reruns this deck near fp only
+.param sweep_wide=1
+Vwide wide_flag 0 {sweep_wide}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,11 +63,19 @@ let supply = v(vdd)
 set high = $&supply
 let sample = v(mm_flag)
 set sampled = $&sample
+let wide = v(wide_flag)
+set narrow = 0
+if wide < 0.5
+  set narrow = 1
+end
 setplot const
 
 * Mismatch samples judge the steps and the gain only, so they skip the wide sweep
 if $sampled > 0.5
-  echo wide sweep left out in this mismatch sample > loop_fine_only.txt
+  set narrow = 1
+end
+if $narrow > 0.5
+  echo wide sweep left out in this run > loop_fine_only.txt
 end
 
 * Codes simulated: code 0, each bit alone, bit 5 with each other bit, two checks
@@ -105,7 +117,7 @@ foreach code 0 1 2 4 8 16 32 33 34 36 40 48 31 63
   let t = v(fb_out) / v(fb_in)
   let h = v(res) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t h
-  if $sampled < 0.5
+  if $narrow < 0.5
     ac dec 10 1e3 2e10
     let t = v(fb_out) / v(fb_in)
     let h = v(res) / v(fb_in)
