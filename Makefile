@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout model signoff plots layout-plots gain-chain clean
+.PHONY: run test pytest layout model records signoff plots layout-plots gain-chain clean
 
 # Simulate the drawn core at typical and plot frequency against code and start-up
 run: layout
@@ -35,6 +35,10 @@ model: build/model/foretune.osdi
 build/model/foretune.osdi: model/foretune.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Record the model's carrier over 0 to 85 C at every code into doc/
+records: model
+	$(PYTHON) -m foretune records build/records doc/carrier_records.rst doc/carrier_temperature.png
 
 signoff: layout model
 	@for config in $(CONFIGS); do \

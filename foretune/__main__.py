@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import loop, model, noise, plot, settle, startup
+from . import loop, model, noise, plot, records, settle, startup
 from .wrdata import MeasureError
 
 COMMANDS = {
@@ -19,7 +19,8 @@ PLOTS = {
     "plot": plot.draw,
     "plot-startup": plot.draw_startup,
 }
-USAGE = "usage: python3 -m foretune {loop|startup|bias|noise|model} [DIR] | plot DIR OUT.png | plot-startup DIR OUT.png"
+USAGE = ("usage: python3 -m foretune {loop|startup|bias|noise|model} [DIR] | plot DIR OUT.png | "
+         "plot-startup DIR OUT.png | records DIR OUT.rst OUT.png")
 
 
 def format_value(value):
@@ -29,6 +30,12 @@ def format_value(value):
 
 
 def run(command, arguments):
+    if command == "records":
+        if len(arguments) != 3:
+            raise MeasureError(f"records needs a work folder, a page and a plot. {USAGE}")
+        records.record(*arguments)
+        return
+
     if command in PLOTS:
         if len(arguments) != 2:
             raise MeasureError(f"{command} needs a folder and an output file. {USAGE}")
@@ -55,7 +62,7 @@ def run(command, arguments):
 
 
 def main(argv):
-    if not argv or argv[0] not in (*COMMANDS, *PLOTS):
+    if not argv or argv[0] not in (*COMMANDS, *PLOTS, "records"):
         given = argv[0] if argv else "nothing"
         print(f"foretune: unknown command {given}. {USAGE}", file=sys.stderr)
         return 2

@@ -62,7 +62,7 @@ def model_cards(bank_c, bank_g, amp):
     # The fitted parameters as model cards for the compiled model
     bank = " ".join([f"c_{term}={bank_c[term]:.9e} g_{term}={bank_g[term]:.9e}" for term in BANK_TERMS])
     amp_values = " ".join(f"{name}={value:.9e}" for name, value in amp.items())
-    return (f"* Fitted by python3 -m foretune model-bench\n"
+    return (f"* Fitted by python3 -m foretune model\n"
             f".model baw_fit foretune_baw\n"
             f".model bank_fit foretune_bank {bank}\n"
             f".model amp_fit foretune_amp {amp_values}\n")

@@ -40,30 +40,31 @@ module foretune_bank(top, code0, code1, code2, code3, code4, code5);
   input code0, code1, code2, code3, code4, code5;
   electrical top, code0, code1, code2, code3, code4, code5;
 
-  parameter real c_fixed = 1.2e-12 from [0:inf);
-  parameter real g_fixed = 0.0;
-  parameter real c_0 = 6e-15;
-  parameter real c_1 = 12e-15;
-  parameter real c_2 = 24e-15;
-  parameter real c_3 = 48e-15;
-  parameter real c_4 = 96e-15;
-  parameter real c_5 = 192e-15;
-  parameter real g_0 = 0.0;
-  parameter real g_1 = 0.0;
-  parameter real g_2 = 0.0;
-  parameter real g_3 = 0.0;
-  parameter real g_4 = 0.0;
-  parameter real g_5 = 0.0;
-  parameter real c_50 = 0.0;
-  parameter real c_51 = 0.0;
-  parameter real c_52 = 0.0;
-  parameter real c_53 = 0.0;
-  parameter real c_54 = 0.0;
-  parameter real g_50 = 0.0;
-  parameter real g_51 = 0.0;
-  parameter real g_52 = 0.0;
-  parameter real g_53 = 0.0;
-  parameter real g_54 = 0.0;
+  // Defaults are the model bench's fit at tt on the drawn bank
+  parameter real c_fixed = 2.53707e-13 from [0:inf);
+  parameter real g_fixed = 6.31773e-06;
+  parameter real c_0 = 6.59143e-15;
+  parameter real c_1 = 1.3184e-14;
+  parameter real c_2 = 2.63692e-14;
+  parameter real c_3 = 5.1909e-14;
+  parameter real c_4 = 1.04644e-13;
+  parameter real c_5 = 2.09007e-13;
+  parameter real g_0 = 2.22772e-06;
+  parameter real g_1 = 4.46057e-06;
+  parameter real g_2 = 8.92688e-06;
+  parameter real g_3 = 1.75796e-05;
+  parameter real g_4 = 3.54246e-05;
+  parameter real g_5 = 7.07086e-05;
+  parameter real c_50 = -2.71655e-16;
+  parameter real c_51 = -5.44554e-16;
+  parameter real c_52 = -1.08825e-15;
+  parameter real c_53 = -1.45056e-15;
+  parameter real c_54 = -3.62406e-15;
+  parameter real g_50 = -1.74651e-07;
+  parameter real g_51 = -3.54769e-07;
+  parameter real g_52 = -7.11606e-07;
+  parameter real g_53 = -9.44941e-07;
+  parameter real g_54 = -2.36346e-06;
   parameter real vth = 0.9;
   parameter real vwidth = 0.02 from (0:inf);
 
@@ -89,32 +90,46 @@ endmodule
 
 // Sustaining amplifier, a complex transadmittance from sense to res
 // At fp the loop drives res with ym at phase phi against the sensed carrier,
-// realised as gm_real + j w c_quad so it also holds in transient. The drive
-// saturates at i_limit, which sets the carrier amplitude. go and co are the
-// amplifier's own load on res with the loop open.
+// and the amplifier's own load on res with the loop open is go + j w co. The
+// drive saturates at i_limit, which sets the carrier amplitude. The real
+// parts act through a band-pass centred on fp (Q of 0.5), because the
+// transistors' coupling blocks DC and a negative go at DC would latch res.
+// r_hold stands in for the trim that holds res at DC; go is reduced by its
+// conductance so that the load at fp stays as fitted.
 module foretune_amp(sense, res);
   input sense;
   inout res;
-  electrical sense, res, drive;
+  electrical sense, res, sense_bp, sense_int, res_bp, res_int;
 
-  parameter real ym = 4e-3 from [0:inf);
-  parameter real phi = 0.0 from [-180:180];
-  parameter real fp = 2.12e9 from (0:inf);
-  parameter real go = 0.0;
-  parameter real co = 0.0;
-  parameter real i_limit = 0.3e-3 from (0:inf);
-  parameter real r_scale = 1e3 from (0:inf);
+  // Defaults are the model bench's fit at tt on the drawn amplifier; i_limit
+  // gives about 0.3 V of carrier at code 0 and is not fitted
+  parameter real ym = 0.00590898 from [0:inf);
+  parameter real phi = -7.02759 from [-180:180];
+  parameter real fp = 2.1266e+09 from (0:inf);
+  parameter real go = -3.5203e-05;
+  parameter real co = 1.92559e-13;
+  parameter real i_limit = 0.15e-3 from (0:inf);
+  parameter real r_hold = 1e6 from (0:inf);
+  parameter real q_band = 0.5 from (0:inf);
 
-  real gm_real, c_quad;
+  real w0, gm_real, c_quad, g_scale;
 
   analog begin
+    w0 = `M_TWO_PI * fp;
     gm_real = ym * cos(phi * `M_PI / 180.0);
-    c_quad = ym * sin(phi * `M_PI / 180.0) / (`M_TWO_PI * fp);
+    c_quad = ym * sin(phi * `M_PI / 180.0) / w0;
+    g_scale = 1e-3;
 
-    // Linear drive on an internal node, in volts per r_scale amperes
-    I(drive) <+ V(drive) / r_scale - (gm_real * V(sense) + c_quad * ddt(V(sense)));
+    // Band-pass of the sensed carrier and of res, unity gain at fp
+    I(sense_bp) <+ g_scale * (ddt(V(sense_bp)) / w0 - (V(sense) - V(sense_bp)) / q_band + V(sense_int));
+    I(sense_int) <+ g_scale * (ddt(V(sense_int)) / w0 - V(sense_bp));
+    I(res_bp) <+ g_scale * (ddt(V(res_bp)) / w0 - (V(res) - V(res_bp)) / q_band + V(res_int));
+    I(res_int) <+ g_scale * (ddt(V(res_int)) / w0 - V(res_bp));
 
-    I(res) <+ -i_limit * tanh(V(drive) / r_scale / i_limit);
-    I(res) <+ go * V(res) + co * ddt(V(res));
+    // Loop drive into res, limited
+    I(res) <+ -i_limit * tanh((gm_real * V(sense_bp) + c_quad * ddt(V(sense_bp))) / i_limit);
+
+    // Own load on res and the DC hold
+    I(res) <+ (go - 1.0 / r_hold) * V(res_bp) + co * ddt(V(res)) + V(res) / r_hold;
   end
 endmodule
