@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout signoff plots layout-plots gain-chain clean
+.PHONY: run test pytest layout signoff plots layout-plots gain-chain lookup flow clean
 
 # Simulate the drawn core at typical and plot frequency against code and start-up
 run: layout
@@ -29,7 +29,7 @@ build/layout/%.mag: layout/%.tcl
 	$(MAGIC) $< </dev/null
 	@test -f $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
-signoff: layout
+signoff: layout lookup
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -48,6 +48,17 @@ layout-plots: layout
 # Tabulate the loop's gain chain at ss into doc/gain_chain.rst
 gain-chain:
 	$(PYTHON) benches/gain_chain.py
+
+# Compile the lookup for ngspice's d_cosim (sim_args of benches/lut.sp)
+lookup: build/lookup/foretune_lookup_cosim
+
+build/lookup/foretune_lookup_cosim: rtl/foretune_lookup.sv rtl/foretune_lookup_cosim.sv
+	@mkdir -p build/lookup
+	iverilog -g2012 -Wall -o $@ -s foretune_lookup_cosim $^
+
+# Place and route the lookup on sky130hd into build/flow and time it
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

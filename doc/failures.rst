@@ -597,3 +597,39 @@ Fix
 Run
    The clean-clone CI runs of commits d81e5ae, a0904dc, 1a98e42 and 29c5e09 as printed by
    ``.ci/run``, and ``signoff run signoff/foretune.toml`` on the extracted core, timed.
+
+Lookup figures not read by signoff
+----------------------------------
+
+Symptom
+   The lookup's reset test, run as a command bench named ``lut_reset``, printed
+   ``lut.unknown_outputs = 0``, and ``signoff sim`` answered that no line
+   ``name = number`` was printed.
+Cause
+   A bench prints its figures without a prefix, and signoff names each one after the bench.
+   A dotted name is not read as a figure, and the row's figure ``lut.unknown_outputs`` can
+   only come from a bench named ``lut``.
+Fix
+   The testbench prints ``unknown_outputs = N``, and the bench is named ``lut``. The
+   self-checking lookup bench must print ``failures`` under the same bench name. The flow
+   script, which had printed ``flow.route_violations`` and the slacks the same way, prints
+   ``route_violations``, ``setup_slack_ns`` and ``hold_slack_ns`` from the bench ``flow``.
+Run
+   ``signoff sim signoff/foretune.toml lut_reset --corner tt``, then ``signoff sim
+   signoff/foretune.toml lut --corner tt``, and ``signoff sim signoff/foretune.toml flow
+   --corner tt``.
+
+Flow script without a violation count
+-------------------------------------
+
+Symptom
+   The first run of ``flow/run.sh`` routed the lookup and then stopped with "no violation
+   count" and no figure.
+Cause
+   The script looked for a line "Total number of violations" in the detailed router's log,
+   which this OpenROAD writes as "Number of violations = N." (DRT-0199) after each pass.
+Fix
+   The script takes the count of the last DRT-0199 line of ``5_2_route.log``, which is the
+   final pass, after antenna repair.
+Run
+   ``taskset -c 4,5 bash flow/run.sh``.

@@ -77,6 +77,58 @@ the row ends. The amplifier interleaves stage 1 with its one-finger replica.
 | res | analog | about 0.9 V DC | Resonator terminal, stage-1 drain, bank top plates and squarer input |
 | clk | output | CMOS | Square carrier into the divider input |
 
+## Temperature lookup
+
+The radio sets the tuning word from `foretune_lookup` (`rtl/foretune_lookup.sv`), a table
+of 32 six-bit codes indexed by the upper five bits of the temperature reading `t`. The
+table is written through a synchronous port after calibration, and `code` is registered on
+a conversion strobe of the 16 MHz system clock. Reset loads code 32 and clears a mask of
+written entries, but not the table itself. The lookup holds code 32 until every entry has
+been written, so a strobe before calibration never reads an unwritten entry. Reset is
+asserted asynchronously and must be released synchronously to `clk`.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | 16 MHz system clock, rising edge |
+| rst_n | input | 1 | Reset, active low; loads code 32 and clears the written mask |
+| t | input | 7 | Temperature reading; `t[6:2]` selects the entry |
+| strobe | input | 1 | Registers the selected entry into `code` at the next edge, once all 32 are written |
+| wr_en | input | 1 | Writes `wr_data` into entry `wr_addr` at the next edge |
+| wr_addr | input | 5 | Entry to write |
+| wr_data | input | 6 | Code to write |
+| code | output | 6 | Registered tuning word |
+
+The lookup bench's row (`lut.unknown_outputs`) is measured by `benches/lut_reset.sh`, an
+Icarus testbench that asserts reset with the other inputs undriven and then strobes with
+no entry written. `benches/lut.sp` runs the lookup in ngspice through `d_cosim`, with the
+table writes and the temperature sweep read from files that `benches/lut_vectors.py`
+generates. `flow/run.sh` places and routes the lookup with the stock OpenROAD flow on
+sky130hd into build/flow/ and times the routed design at the slow and fast corners, each
+alone, with a 5% derate.
+
+The figures below come from `signoff sim signoff/foretune.toml flow --corner tt`, which
+ran the flow on one core in 255 s of wall time and 4.3 CPU-minutes. The slow corner is
+ss, 100 C, 1.60 V and the fast corner ff, -40 C, 1.95 V, each timed alone on the extracted
+routed layout.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Router violations | 0 | 0 |
+| Worst setup slack | 46.34 ns | 48.77 ns |
+| Worst hold slack | 1.050 ns | 0.167 ns |
+
+The routed lookup uses 10563 um2 of cells at 50% utilization. The reset test finds no
+unknown output bit (`lut.unknown_outputs` = 0 over 11 checks of the 6 bits).
+
+To run `benches/lut.sp`, build the lookup with `make lookup` first. The deck reads
+`$ROOT/build/lookup/foretune_lookup_cosim`, which `signoff` fills in with the project's
+root. The clock rises at the middle of each 62.5 ns cycle, reset is released after two
+cycles, and every other input changes on a cycle boundary. Entries 0 to 31 are written in
+cycles 4 to 35, an early strobe with `t` = 127 falls in cycle 20 while the table is still
+incomplete, and the strobe for each reading `t` = 0 to 127 falls in cycle 40 + 2t. The deck
+writes `lut_codes.txt` with one row per strobe: the strobed edge's time in seconds, `t`,
+and `code` a quarter cycle after the edge.
+
 ## Results
 
 The rows below are copied from `build/signoff/foretune/spec/table.md` of the clean-clone CI run
@@ -158,7 +210,8 @@ gain chain at ss (schematic) is tabulated in doc/gain_chain.rst, the crossed cor
 
 ## Use
 
-You need ngspice, Magic, Netgen and KLayout, the kit under `$PDK_ROOT`, Python 3 with the
+You need ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, the kit under `$PDK_ROOT`, Python 3 with the
 packages in `requirements.txt` (`pip install -r requirements.txt`), and `signoff`, the
 sign-off command installed on the design machines. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed
@@ -178,6 +231,8 @@ Other targets:
 | `make plots` | Copies the plots of the last `make run` into doc/ |
 | `make layout-plots` | Renders the drawn blocks into doc/ with KLayout's Python module (`$PYTHON_EXE`) |
 | `make gain-chain` | Tabulates the loop's gain chain at ss into doc/gain_chain.rst |
+| `make lookup` | Compiles the lookup for `d_cosim` into build/lookup/ |
+| `make flow` | Places and routes the lookup into build/flow/ and prints its route and slack figures |
 
 The configurations are `signoff/foretune.toml` (kind models: every row of the specification,
 on the extracted core) and one configuration of kind analog
@@ -191,6 +246,8 @@ crossed corners that is run by hand, outside CI (see doc/crossed_corners.rst).
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, and the top level foretune_osc |
+| rtl/ | The temperature-to-code lookup, its reset testbench and its `d_cosim` wrapper |
+| flow/ | OpenROAD flow configuration, constraints and timing script of the lookup |
 | layout/ | One Magic Tcl script per drawn block |
 | benches/ | ngspice decks, the resonator model, pin drivers and loads, the gain-chain script |
 | foretune/ | Python measurement package used by the decks' post steps |
