@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout model records signoff plots layout-plots gain-chain clean
+.PHONY: run test pytest layout model records lookup flow signoff plots layout-plots gain-chain clean
 
 # Simulate the drawn core at typical and plot frequency against code and start-up
 run: layout
@@ -40,7 +40,7 @@ build/model/foretune.osdi: model/foretune.va
 records: model
 	$(PYTHON) -m foretune records build/records doc/carrier_records.rst doc/carrier_temperature.png
 
-signoff: layout model
+signoff: layout model lookup
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -59,6 +59,17 @@ layout-plots: layout
 # Tabulate the loop's gain chain at ss into doc/gain_chain.rst
 gain-chain:
 	$(PYTHON) benches/gain_chain.py
+
+# Compile the lookup for ngspice's d_cosim (sim_args of benches/lut.sp)
+lookup: build/lookup/foretune_lookup_cosim
+
+build/lookup/foretune_lookup_cosim: rtl/foretune_lookup.sv rtl/foretune_lookup_cosim.sv
+	@mkdir -p build/lookup
+	iverilog -g2012 -Wall -o $@ -s foretune_lookup_cosim $^
+
+# Place and route the lookup on sky130hd into build/flow and time it
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
