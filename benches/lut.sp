@@ -1,5 +1,7 @@
 * Foretune lookup through d_cosim
 
+* The lookup bench writes both stimulus files into the run folder from its
+* calibration, and sets the stop time after the last strobe.
 .param period=62.5n
 Vdd vdd 0 {vdd}
 
@@ -9,11 +11,11 @@ Vrst rst_a 0 pwl(0 0 {2 * period} 0 {2 * period + 1n} {vdd})
 Abridge [clk_a rst_a] [clk rst_n] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 
-* Read the table writes and the temperature sweep
+* Read the table writes and the temperature readings with their strobes
 Awrites [wr_en wa4 wa3 wa2 wa1 wa0 wd5 wd4 wd3 wd2 wd1 wd0] writes
-.model writes d_source input_file="$ROOT/benches/lut_writes.txt"
+.model writes d_source input_file="lut_writes.txt"
 Asweep [strobe t6 t5 t4 t3 t2 t1 t0] sweep
-.model sweep d_source input_file="$ROOT/benches/lut_sweep.txt"
+.model sweep d_source input_file="lut_sweep.txt"
 
 * Run the lookup in Icarus (make lookup builds it)
 Alookup [clk rst_n t6 t5 t4 t3 t2 t1 t0 strobe wr_en wa4 wa3 wa2 wa1 wa0 wd5 wd4 wd3 wd2 wd1 wd0]
@@ -28,41 +30,16 @@ Rcode c0 0 1meg
 Rtemp r0 0 1meg
 
 .control
-let period = 62.5n
-let strobes = 129
-tran 1n 18.75u
+tran 1n 24u
 let supply = v(vdd)[0]
 
-* Weigh the bits of code and t
+* Weigh the bits of code and t, and write them on the 1 ns grid
 let code_v = (v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3) + 16 * v(c4) + 32 * v(c5)) / supply
 let t_v = (v(r0) + 2 * v(r1) + 4 * v(r2) + 8 * v(r3) + 16 * v(r4) + 32 * v(r5) + 64 * v(r6)) / supply
-
-* Sample t at each strobed edge and code a quarter cycle after it
-let edge_times = vector(strobes)
-let readings = vector(strobes)
-let codes = vector(strobes)
-let index = 0
-while index < strobes
-  if index = 0
-    let cycle = 20
-  else
-    let cycle = 40 + 2 * (index - 1)
-  end
-  let edge = (cycle + 0.5) * period
-  let after = (cycle + 1.25) * period
-  meas tran reading find t_v at=$&edge
-  meas tran coded find code_v at=$&after
-  let edge_times[index] = edge
-  let readings[index] = reading
-  let codes[index] = coded
-  let index = index + 1
-end
-
-* Write one row per strobe
+linearize code_v t_v
 set wr_singlescale
 set wr_vecnames
-setscale edge_times
-wrdata lut_codes.txt readings codes
+wrdata lut_trace.txt code_v t_v
 .endc
 
 .end

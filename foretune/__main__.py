@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import loop, model, noise, plot, records, settle, startup
+from . import datasheet, loop, lut, model, noise, plot, records, settle, startup
 from .wrdata import MeasureError
 
 COMMANDS = {
@@ -14,13 +14,14 @@ COMMANDS = {
     "bias": settle.measure,
     "noise": noise.measure,
     "model": model.measure,
+    "lut": lut.measure,
 }
 PLOTS = {
     "plot": plot.draw,
     "plot-startup": plot.draw_startup,
 }
-USAGE = ("usage: python3 -m foretune {loop|startup|bias|noise|model} [DIR] | plot DIR OUT.png | "
-         "plot-startup DIR OUT.png | records DIR OUT.rst OUT.png")
+USAGE = ("usage: python3 -m foretune {loop|startup|bias|noise|model|lut} [DIR] | plot DIR OUT.png | "
+         "plot-startup DIR OUT.png | records DIR OUT.rst OUT.png | datasheet TABLE.md OUT.rst RUN")
 
 
 def format_value(value):
@@ -30,6 +31,14 @@ def format_value(value):
 
 
 def run(command, arguments):
+    if command == "datasheet":
+        if len(arguments) != 3:
+            raise MeasureError(f"datasheet needs spec/table.md, an output page and the run's name. {USAGE}")
+        count = datasheet.write(arguments[0], "signoff/foretune.limits.toml", "signoff/foretune.toml",
+                                arguments[1], arguments[2])
+        print(f"datasheet: wrote {count} rows to {arguments[1]}", file=sys.stderr)
+        return
+
     if command == "records":
         if len(arguments) != 3:
             raise MeasureError(f"records needs a work folder, a page and a plot. {USAGE}")
@@ -62,7 +71,7 @@ def run(command, arguments):
 
 
 def main(argv):
-    if not argv or argv[0] not in (*COMMANDS, *PLOTS, "records"):
+    if not argv or argv[0] not in (*COMMANDS, *PLOTS, "records", "datasheet"):
         given = argv[0] if argv else "nothing"
         print(f"foretune: unknown command {given}. {USAGE}", file=sys.stderr)
         return 2

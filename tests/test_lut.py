@@ -110,3 +110,87 @@ def test_records_mark_failures():
     rows = records.summarise(grid, temperatures, calibration)
     assert [row["held"] for row in rows] == [True, False, False]
     assert rows[1]["reversals"] == 1
+
+
+def rows(lines):
+    return [line.split() for line in lines if not line.startswith("*")]
+
+
+def bits(fields):
+    return int("".join(field[0] for field in fields), 2)
+
+
+def test_table_writes_every_entry_once():
+    codes = [40 - entry for entry in range(32)]
+    written = rows(lut.write_vectors(codes))
+    entries = {bits(row[2:7]): bits(row[7:13]) for row in written if row[1] == "1s"}
+    assert entries == {entry: 40 - entry for entry in range(32)}
+    assert written[-1][1] == "0s"
+
+
+def test_strobes_before_and_after_the_table():
+    strobes = lut.plan_strobes()
+    last_write = lut.FIRST_WRITE + lut.ENTRIES - 1
+    early = [cycle for cycle, _ in strobes if cycle <= last_write]
+    assert early[0] < lut.FIRST_WRITE and early[-1] == last_write
+    ramp = [temperature for cycle, temperature in strobes if cycle > last_write]
+    assert ramp[0] == 0.0 and ramp[-1] == 85.0 and np.all(np.diff(ramp) > 0)
+
+
+def test_sweep_times_rise_and_carry_the_reading():
+    strobes = lut.plan_strobes()
+    lines = rows(lut.sweep_vectors(strobes))
+    times = [float(row[0]) for row in lines]
+    assert np.all(np.diff(times) > 0)
+    high = [(float(row[0]), bits(row[2:9])) for row in lines if row[1] == "1s"]
+    assert len(high) == len(strobes)
+    for (time, value), (cycle, temperature) in zip(high, strobes):
+        assert time == pytest.approx(cycle * lut.PERIOD)
+        assert value == lut.reading(temperature)
+
+
+class Trace:
+    def __init__(self, time, code, value):
+        self.scale = time
+        self.data = np.column_stack([time, code, value])
+
+
+def made_trace(strobes, codes, stop_cycle=None):
+    # Code changes a tenth of a cycle after each strobed edge, the reading from the cycle's start
+    time = np.arange(0.0, ((stop_cycle or strobes[-1][0] + 2)) * lut.PERIOD, 1e-9)
+    code = np.full(len(time), 32.0)
+    value = np.zeros(len(time))
+    for (cycle, temperature), new in zip(strobes, codes):
+        code[time >= (cycle + 0.6) * lut.PERIOD] = new
+        value[time >= cycle * lut.PERIOD] = lut.reading(temperature)
+    return Trace(time, code, value)
+
+
+def test_trace_sampled_after_each_strobe():
+    strobes = [(3, 85.0), (35, 85.0), (44, 0.0), (46, 40.0)]
+    found = lut.sample_trace(made_trace(strobes, [32, 32, 46, 30]), strobes)
+    assert [code for _, _, code, _ in found] == [32, 32, 46, 30]
+    assert [written for _, _, _, written in found] == [False, False, True, True]
+    assert found[3][1] == lut.reading(40.0)
+
+
+def test_unknown_code_fails_its_strobe():
+    strobes = [(3, 85.0), (44, 0.0)]
+    trace = made_trace(strobes, [32, 46])
+    trace.data[trace.scale > 44 * lut.PERIOD, 1] = 46.5
+    found = lut.sample_trace(trace, strobes)
+    assert found[1][2] is None
+    calibration = lut.calibrate(carriers(0.0), carriers(85.0))
+    failures = lut.check_strobes(found, [None, None], calibration)
+    assert failures == ["strobe at 0.00 C gave an unknown code"]
+
+
+def test_short_trace_fails():
+    strobes = [(3, 85.0), (44, 0.0)]
+    with pytest.raises(MeasureError, match="ends"):
+        lut.sample_trace(made_trace(strobes, [32, 46], stop_cycle=20), strobes)
+
+
+def test_bench_needs_compiled_lookup(tmp_path):
+    with pytest.raises(MeasureError, match="make lookup"):
+        lut.bench(str(tmp_path), str(tmp_path))
