@@ -90,7 +90,8 @@ Xpad ra_pad 0 pad_load
 Vz_pad res ra_pad 0
 Xsq vdd 0 en ra_sq clk foretune_squarer
 Vz_sq res ra_sq 0
-Xdiv clk vdd 0 div_input
+Xdiv vdd 0 en clk div_out foretune_div15
+Xpa div_out 0 pa_input
 Cfb fb_out 0 10f
 
 * Replica on fb_out, as in the loop bench
@@ -101,7 +102,8 @@ Xbank_r vdd 0 en res_r code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw_r res_r 0 baw_resonator
 Xpad_r res_r 0 pad_load
 Xsq_r vdd 0 en res_r clk_r foretune_squarer
-Xdiv_r clk_r vdd 0 div_input
+Xdiv_r vdd 0 en clk_r div_out_r foretune_div15
+Xpa_r div_out_r 0 pa_input
 Cfb_r fb_out_r 0 10f
 
 Vinj fb_in 0 dc 0 ac 1
@@ -144,7 +146,7 @@ def configuration():
 name = "gain_chain"
 
 [library]
-cells = ["foretune_bias", "foretune_mirror", "foretune_amp", "foretune_bank", "foretune_squarer"]
+cells = ["foretune_bias", "foretune_mirror", "foretune_amp", "foretune_bank", "foretune_squarer", "foretune_div15"]
 schematic = "spice/{{cell}}.spice"
 
 [[bench]]

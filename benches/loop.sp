@@ -30,7 +30,8 @@ Xbank vdd 0 en res code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
 Xsq vdd 0 en res clk foretune_squarer
-Xdiv clk vdd 0 div_input
+Xdiv vdd 0 en clk div_out foretune_div15
+Xpa div_out 0 pa_input
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 
 * Replica that loads fb_out as the closed loop does

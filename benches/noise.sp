@@ -21,7 +21,8 @@ Xsq vdd 0 en res clk foretune_squarer
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
-Xdiv clk vdd 0 div_input
+Xdiv vdd 0 en clk div_out foretune_div15
+Xpa div_out 0 pa_input
 
 * Loop join for the transient, opened for .ac and .noise
 * Rjoin closes the loop while Rinj leaves Vinj off, and the two are swapped

@@ -25,11 +25,11 @@ Xc3 c3_src code3 vdrv 0 pin_drive
 Xc4 c4_src code4 vdrv 0 pin_drive
 Xc5 c5_src code5 vdrv 0 pin_drive
 
-* Whole oscillator with its resonator and divider load
-Xosc vdd 0 en code0 code1 code2 code3 code4 code5 res clk foretune_osc
+* Whole oscillator with its resonator and the amplifier on div_out
+Xosc vdd 0 en code0 code1 code2 code3 code4 code5 res clk div_out foretune_osc
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
-Xdiv clk vdd 0 div_input
+Xpa div_out 0 pa_input
 
 .control
 set wr_singlescale

@@ -597,3 +597,66 @@ Fix
 Run
    The clean-clone CI runs of commits d81e5ae, a0904dc, 1a98e42 and 29c5e09 as printed by
    ``.ci/run``, and ``signoff run signoff/foretune.toml`` on the extracted core, timed.
+
+Divider output stuck high behind its own load
+---------------------------------------------
+
+Symptom
+   With an ideal 2.3 GHz clock at ss, ``div_out`` stayed above 1.4 V and the XNOR node never
+   fell below 0.84 V.
+Cause
+   The output is low for only half an input period (217 ps at 2.3 GHz). A complex gate with
+   stacked pfets drove the 22 fF output stage directly, and its edges took 200 to 400 ps.
+Fix
+   The XOR is three small NANDs, and a two-inverter buffer (2.52 um pfet in the last stage)
+   drives the 20 fF load.
+Run
+   Private ngspice deck of ``foretune_div15`` alone with an ideal clock, ss, 1.62 V, 0 C.
+
+Divider periods of 1.2 and 1.8 input periods
+--------------------------------------------
+
+Symptom
+   Output periods alternated between about 1.2 and 1.8 input periods at tt (2.1 GHz) and
+   between 1.34 and 1.66 at ss (2.3 GHz) with an ideal clock.
+Cause
+   The rising-edge path passes one stage more than the falling-edge path (the q1 inverter after
+   the flip-flop), and the retiming latch could not pull ``r`` up before the clock rose again,
+   so the two edges that set the period arrived at different delays after their clock edges.
+Fix
+   The latch's second stage and the q2 pull-up are wider, and the q1 inverter's pfet is
+   smaller, which slows the rising-edge path. With an ideal clock at ss the periods are 1.44
+   and 1.56. Not fixed with the squarer in front of it, see the next entry.
+Run
+   Private ngspice deck of ``foretune_div15`` alone with an ideal clock, ss, 1.62 V, 0 C.
+
+Divider misses ss behind the squarer
+------------------------------------
+
+Symptom
+   ``divider.bad_periods`` 33 at ss with a 20 ns settling allowance. Settled output periods
+   alternate between 1.37 and 1.63 input periods. The same bench gives 0 at tt and ff.
+Cause
+   At ss the squarer's self-bias moves the clock's duty cycle for about 30 ns after ``en``
+   rises (high time from 358 ps down to 193 ps of 435 ps), and its slower edges widen the
+   skew between the rising-edge and falling-edge paths beyond the 0.1-period tolerance.
+Fix
+   The settling allowance is 30 ns and the record 60 ns. The skew is not fixed yet, and the
+   row stays in ``signoff/pending``.
+Run
+   ``signoff sim signoff/foretune.toml divider --corner ss``, and the same deck run privately
+   with the clock saved.
+
+Divider above its current budget
+--------------------------------
+
+Symptom
+   The divider alone draws 168 uA at tt and 2.1 GHz (its own supply, 20 fF load), against a
+   budget well under 150 uA, and 184 uA at tt, 145 uA at ss and 208 uA at ff at 2.3 GHz.
+Cause
+   The 20 fF load alone takes about 50 uA at 1.4 GHz. Every width added to meet the
+   half-period low time at ss also loads the clock and the internal nodes.
+Fix
+   Not fixed yet. A structure with fewer clocked devices is needed.
+Run
+   Private ngspice deck of ``benches/divider.sp`` with the divider on its own supply.

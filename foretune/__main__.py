@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import loop, noise, plot, settle, startup
+from . import divider, loop, noise, plot, settle, startup
 from .wrdata import MeasureError
 
 COMMANDS = {
@@ -13,12 +13,13 @@ COMMANDS = {
     "startup": startup.measure,
     "bias": settle.measure,
     "noise": noise.measure,
+    "divider": divider.measure,
 }
 PLOTS = {
     "plot": plot.draw,
     "plot-startup": plot.draw_startup,
 }
-USAGE = "usage: python3 -m foretune {loop|startup|bias|noise} [DIR] | plot DIR OUT.png | plot-startup DIR OUT.png"
+USAGE = "usage: python3 -m foretune {loop|startup|bias|noise|divider} [DIR] | plot DIR OUT.png | plot-startup DIR OUT.png"
 
 
 def format_value(value):

@@ -30,7 +30,8 @@ Xbank vdd 0 en res code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
 Xsq vdd 0 en res clk foretune_squarer
-Xdiv clk vdd 0 div_input
+Xdiv vdd 0 en clk div_out foretune_div15
+Xpa div_out 0 pa_input
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 
 * Replica that loads fb_out as the closed loop does
@@ -41,7 +42,8 @@ Xbank_r vdd 0 en res_r code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw_r res_r 0 baw_resonator
 Xpad_r res_r 0 pad_load
 Xsq_r vdd 0 en res_r clk_r foretune_squarer
-Xdiv_r clk_r vdd 0 div_input
+Xdiv_r vdd 0 en clk_r div_out_r foretune_div15
+Xpa_r div_out_r 0 pa_input
 Cfb_r fb_out_r 0 10f $ the replica's own join
 
 * Injection into the opened input

@@ -482,10 +482,68 @@ def make_noise_cases():
     noise_case("noise_coarse", 5e6)
 
 
+# Divider cases
+
+DIVIDER_F = 2.3e9
+DIVIDER_STEP = 5e-12
+DIVIDER_VDD = 1.8
+
+
+def divider_output(time, lag, divide=3, duty=1.0):
+    # XOR a pulse train of one input period in every divide periods with its copy lag periods later
+    period = 1 / DIVIDER_F
+    def pulses(shift):
+        phase = np.mod(time / period - 0.3 - shift, divide)
+        return phase < duty
+    logic = pulses(0.0) ^ pulses(lag) if lag is not None else pulses(0.0)
+
+    # Shape the edges with a 40 ps ramp
+    width = int(round(40e-12 / DIVIDER_STEP))
+    ramp = np.convolve(logic.astype(float), np.ones(width) / width, mode="same")
+    return DIVIDER_VDD * ramp
+
+
+def divider_record(path, stop, output):
+    time = np.arange(0, stop, DIVIDER_STEP)
+    source = 0.9 + 0.2 * np.sin(2 * np.pi * DIVIDER_F * time)
+    write_table(path, ["time", "v(src)", "v(div_out)"], [time, source, output(time)], [".10e", ".6e", ".6e"])
+
+
+def make_divider_cases():
+    # Name, record length, output and the known count of bad periods
+    cases = (
+        ("divider_good", 60e-9, lambda time: divider_output(time, 1.5), 0),
+        ("divider_wrong_phase", 60e-9, lambda time: divider_output(time, 0.5), 40),
+        ("divider_dead", 60e-9, lambda time: np.zeros_like(time), 40),
+        ("divider_by_three", 60e-9, lambda time: divider_output(time, None), 40),
+    )
+    for name, stop, output, bad in cases:
+        folder = fresh(name)
+        divider_record(os.path.join(folder, "divider.txt"), stop, output)
+        write_expected(folder, {"bad_periods": bad})
+
+    # Too short for 60 input cycles after the settling allowance
+    folder = fresh("divider_short")
+    divider_record(os.path.join(folder, "divider.txt"), 50e-9, lambda time: divider_output(time, 1.5))
+    write_expected(folder, {"error": 1})
+
+    # A row cut off in the middle
+    folder = fresh("divider_garbled")
+    divider_record(os.path.join(folder, "divider.txt"), 50e-9, lambda time: divider_output(time, 1.5))
+    path = os.path.join(folder, "divider.txt")
+    with open(path, encoding="ascii") as stream:
+        lines = stream.readlines()
+    lines[5000] = lines[5000][:20] + "\n"
+    with open(path, "w", encoding="ascii") as stream:
+        stream.writelines(lines)
+    write_expected(folder, {"error": 1})
+
+
 if __name__ == "__main__":
     make_loop_cases()
     make_composed_cases()
     make_startup_cases()
     make_bias_cases()
     make_noise_cases()
+    make_divider_cases()
     print("make_cases: done", file=sys.stderr)

@@ -17,7 +17,7 @@ where the table expects it, under mismatch too.
         +-----------+    +------------+ +--+--------------+----+   +------+
                                            | fb_out->fb_in |  joined inside foretune_osc
                                            +---------------+
-                                     res --> squarer --> clk (divider input)
+                                     res --> squarer --> clk --> div15 --> div_out
 ```
 
 ## Design
@@ -48,7 +48,10 @@ step through an 11 fF MIM into the stage-1 gate, which rings the resonator from 
 Each bank unit is a 2 um cap_mim_m3_1 with an nfet_01v8 switch (W = 6 um) and a minimum nfet
 follower that lifts the plate of an off unit. Bit k switches 2^k separate unit instances.
 With `en` low every switch is off and the whole IP draws no static current. The squarer is
-an AC-coupled, self-biased inverter on `res` with two buffers, loaded by the divider input.
+an AC-coupled, self-biased inverter on `res` with two buffers. It clocks
+the divide-by-1.5 (`foretune_div15`), a divide-by-3 of two TSPC flip-flops with NAND feedback
+on the rising edge, a latch that retimes its second output on the falling edge, and an XOR of
+the first output with the retimed one, which drives `div_out` into the power amplifier's 20 fF.
 
 ## Drawn core
 
@@ -56,7 +59,7 @@ The amplifier, the mirror and the bank are drawn in Magic from the kit's device 
 by one Tcl script each in `layout/`. Each passes DRC, LVS and extraction in its own
 configuration, with one row simulated on its extracted netlist. Every locked row is judged
 in CI with these three blocks simulated from their extracted netlists (capacitance only);
-the bias and the squarer are not drawn and run from their schematics. The bank
+the bias, the squarer and the divider are not drawn and run from their schematics. The bank
 is an 8 x 8 common-centroid array of the 63 units and one dummy inside a ring of dummy
 units, with the top plates joined by a symmetric metal4 grid. The mirror's PMOS units, their
 cascodes and the NMOS stage sources are interdigitated in rows of their own with dummies at
@@ -75,7 +78,8 @@ the row ends. The amplifier interleaves stage 1 with its one-finger replica.
 | en | input | CMOS | Enable; low gives zero bias current and a quiet tank |
 | code0 to code5 | input | CMOS | Tuning word, code0 is the LSB; code 0 is the highest frequency |
 | res | analog | about 0.9 V DC | Resonator terminal, stage-1 drain, bank top plates and squarer input |
-| clk | output | CMOS | Square carrier into the divider input |
+| clk | output | CMOS | Square carrier, the divider's clock |
+| div_out | output | CMOS | Carrier divided by 1.5 into the power amplifier |
 
 ## Results
 
