@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import datasheet, loop, lut, model, noise, plot, records, settle, startup
+from . import datasheet, divider, loop, lut, model, noise, plot, records, settle, startup
 from .wrdata import MeasureError
 
 COMMANDS = {
@@ -15,12 +15,13 @@ COMMANDS = {
     "noise": noise.measure,
     "model": model.measure,
     "lut": lut.measure,
+    "divider": divider.measure,
 }
 PLOTS = {
     "plot": plot.draw,
     "plot-startup": plot.draw_startup,
 }
-USAGE = ("usage: python3 -m foretune {loop|startup|bias|noise|model|lut} [DIR] | plot DIR OUT.png | "
+USAGE = ("usage: python3 -m foretune {loop|startup|bias|noise|model|lut|divider} [DIR] | plot DIR OUT.png | "
          "plot-startup DIR OUT.png | records DIR OUT.rst OUT.png | datasheet TABLE.md OUT.rst RUN")
 
 
