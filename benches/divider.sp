@@ -7,10 +7,9 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * Carrier at the lowest settled amplitude, 0.2 V peak at ss, around the 0.9 V of res
-* Rsrc stands for the tank seen from the squarer. About 1.3 pF of resonator, bank and
-* pad hold res, which is near 50 ohm at the carrier.
+* Rsrc stands for the tank at its parallel resonance, about 1 kohm at code 63.
 Vsrc src 0 sin(0.9 0.2 2.3e9)
-Rsrc src in 50
+Rsrc src in 1k
 
 * Enable rises at 1 ns through the pin driver
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -25,11 +24,14 @@ Xpa div_out 0 pa_input
 set wr_singlescale
 set wr_vecnames
 
-* Settle for 30 ns, then count 60 input cycles with room to spare
-* At ss the squarer's self-bias still moves the clock's duty cycle until about 30 ns.
-save v(src) v(div_out)
-tran 5p 60n 0 5p
-wrdata divider.txt v(src) v(div_out)
+* Settle for 150 ns, then count 60 input cycles with room to spare
+* The squarer's input coupling settles its self-bias, and so the clock's duty
+* cycle, within about 100 ns of en. The oscillator's own carrier takes longer
+* than that to grow, so the divider only ever sees a settled squarer.
+save v(src) v(div_out) v(clk)
+tran 5p 180n 145n 5p
+wrdata divider.txt v(src) v(div_out) v(clk)
+
 .endc
 
 .end

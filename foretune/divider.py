@@ -9,7 +9,7 @@ from .startup import rising_crossings, supply_voltage
 from .wrdata import MeasureError, find_column, read
 
 RECORD = "divider.txt"
-SETTLE_S = 30e-9
+SETTLE_S = 150e-9
 COUNTED_CYCLES = 60
 RATIO = 1.5
 TOLERANCE = 0.1

@@ -49,6 +49,13 @@ Xq1nn q1n q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xrbp rb r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 Xrbn rb r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
+* Delay trim on q1
+* At ss the falling-edge path reached the XOR about 40 ps late against the
+* rising-edge path (periods of 1.40 and 1.60). Two gates on q1 slow it to match,
+* and the error then stays within 0.05 input periods at tt, ss and ff.
+Xtn vss q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 0.6 fF of gate, on whichever rail q1 leaves
+Xtp vdd q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; its pfet twin, so the load holds over the swing
+
 * XOR of q1 and r as three NANDs
 * Every rising edge of x is a fall of n1 or n2 and then a single pfet, so both edges
 * that set the output period pass the same kind of stage.

@@ -25,7 +25,9 @@ def test_good_record_has_forty_periods_of_one_and_a_half(assemble, measure):
     code, figures, notes = measure("divider", assemble("divider_good"))
     assert code == 0, notes
     assert "40 output periods" in notes
-    assert "from 1.49" in notes and "to 1.50" in notes
+    # Edges sit on the record's 10 ps grid, so each period carries up to 0.02 periods of that
+    periods = [float(word) for word in notes.split("input cycles, from ")[1].split(" input periods")[0].split(" to ")]
+    assert 1.48 <= periods[0] <= periods[1] <= 1.52
 
 
 @pytest.mark.parametrize("case, reason", [("divider_short", "record too short"),
@@ -45,7 +47,7 @@ def test_missing_record_fails(tmp_path, measure):
 def synthetic(lag, ramp=0.0):
     # Source at 2.3 GHz and an ideal XOR of a one-in-three pulse train with its copy lag periods later
     frequency = 2.3e9
-    time = np.arange(0, 60e-9, 2e-12)
+    time = np.arange(148e-9, 180e-9, 2e-12)
     source = 0.2 * np.sin(2 * np.pi * frequency * time)
     def pulses(shift):
         return np.mod(time * frequency - 0.25 - shift, 3) < 1
@@ -64,7 +66,7 @@ def test_phase_of_the_copy(lag, bad):
 
 def test_an_extra_edge_is_bad():
     time, source, output = synthetic(1.5)
-    glitch = (time > 30e-9) & (time < 30.04e-9)
+    glitch = (time > 160e-9) & (time < 160.04e-9)
     output[glitch] = 1.8 - output[glitch]
     count, _, _ = divider.count_bad(time, source, output, 1.8)
     assert count >= 1

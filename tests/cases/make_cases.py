@@ -485,7 +485,8 @@ def make_noise_cases():
 # Divider cases
 
 DIVIDER_F = 2.3e9
-DIVIDER_STEP = 5e-12
+DIVIDER_STEP = 10e-12
+DIVIDER_START = 148e-9
 DIVIDER_VDD = 1.8
 
 
@@ -504,7 +505,8 @@ def divider_output(time, lag, divide=3, duty=1.0):
 
 
 def divider_record(path, stop, output):
-    time = np.arange(0, stop, DIVIDER_STEP)
+    # Records begin just before the settling allowance, as the deck writes them
+    time = np.arange(DIVIDER_START, DIVIDER_START + stop, DIVIDER_STEP)
     source = 0.9 + 0.2 * np.sin(2 * np.pi * DIVIDER_F * time)
     write_table(path, ["time", "v(src)", "v(div_out)"], [time, source, output(time)], [".10e", ".6e", ".6e"])
 
@@ -512,10 +514,10 @@ def divider_record(path, stop, output):
 def make_divider_cases():
     # Name, record length, output and the known count of bad periods
     cases = (
-        ("divider_good", 60e-9, lambda time: divider_output(time, 1.5), 0),
-        ("divider_wrong_phase", 60e-9, lambda time: divider_output(time, 0.5), 40),
-        ("divider_dead", 60e-9, lambda time: np.zeros_like(time), 40),
-        ("divider_by_three", 60e-9, lambda time: divider_output(time, None), 40),
+        ("divider_good", 32e-9, lambda time: divider_output(time, 1.5), 0),
+        ("divider_wrong_phase", 32e-9, lambda time: divider_output(time, 0.5), 40),
+        ("divider_dead", 32e-9, lambda time: np.zeros_like(time), 40),
+        ("divider_by_three", 32e-9, lambda time: divider_output(time, None), 40),
     )
     for name, stop, output, bad in cases:
         folder = fresh(name)
@@ -524,16 +526,16 @@ def make_divider_cases():
 
     # Too short for 60 input cycles after the settling allowance
     folder = fresh("divider_short")
-    divider_record(os.path.join(folder, "divider.txt"), 50e-9, lambda time: divider_output(time, 1.5))
+    divider_record(os.path.join(folder, "divider.txt"), 24e-9, lambda time: divider_output(time, 1.5))
     write_expected(folder, {"error": 1})
 
     # A row cut off in the middle
     folder = fresh("divider_garbled")
-    divider_record(os.path.join(folder, "divider.txt"), 50e-9, lambda time: divider_output(time, 1.5))
+    divider_record(os.path.join(folder, "divider.txt"), 32e-9, lambda time: divider_output(time, 1.5))
     path = os.path.join(folder, "divider.txt")
     with open(path, encoding="ascii") as stream:
         lines = stream.readlines()
-    lines[5000] = lines[5000][:20] + "\n"
+    lines[1500] = lines[1500][:20] + "\n"
     with open(path, "w", encoding="ascii") as stream:
         stream.writelines(lines)
     write_expected(folder, {"error": 1})
