@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 RUN := build/run
 BLOCKS := foretune_bank foretune_mirror foretune_amp
 
-.PHONY: run test pytest layout model records lookup flow signoff plots layout-plots gain-chain clean
+.PHONY: run test pytest layout model records datasheet lookup flow signoff plots layout-plots gain-chain clean
 
 # Simulate the drawn core at typical and plot frequency against code and start-up
 run: layout
@@ -39,6 +39,12 @@ build/model/foretune.osdi: model/foretune.va
 # Record the model's carrier over 0 to 85 C at every code into doc/
 records: model
 	$(PYTHON) -m foretune records build/records doc/carrier_records.rst doc/carrier_temperature.png
+
+# Write the datasheet's row table from the last signoff run of foretune.toml
+# Name the run it came from, for example TABLE_RUN="the clean-clone CI run of 1a2b3c4"
+datasheet:
+	@test -n "$(TABLE_RUN)" || { echo "datasheet: name the run, TABLE_RUN=\"...\""; exit 1; }
+	$(PYTHON) -m foretune datasheet build/signoff/foretune/spec/table.md doc/datasheet_rows.rst "$(TABLE_RUN)"
 
 signoff: layout model lookup
 	@for config in $(CONFIGS); do \

@@ -19,7 +19,7 @@ Xamp vdd 0 ready res fb_in fb_out ib s1 s2 foretune_amp
 Xbank vdd 0 en res code code code code code code foretune_bank
 Xsq vdd 0 en res clk foretune_squarer
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
-Xbaw res 0 baw_resonator
+Xbaw res 0 baw_charged
 Xpad res 0 pad_load
 Xdiv vdd 0 en clk div_out foretune_div15
 Xpa div_out 0 pa_input
@@ -36,15 +36,16 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the closed loop to its settled amplitude
-* The drawn core's code-63 envelope settles near 0.8 us at 1.62 V and by
-* 0.5 us at 1.8 V, and the record leaves its last fifth settled.
+* The charged resonator starts the carrier near its settled amplitude at
+* 150 ns, and the regulator then settles it within about 200 ns; the record
+* leaves its last fifth settled.
 op
 let supply = v(vdd)
 if supply < 1.7
-  set record = 1000n
+  set record = 500n
 else
   if supply < 1.9
-    set record = 600n
+    set record = 450n
   else
     set record = 400n
   end

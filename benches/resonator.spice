@@ -14,3 +14,16 @@ C0 top bot 1p
 .subckt pad_load node vss
 Cpad node vss 100f
 .ends pad_load
+
+* The same resonator with its motional branch charged until 150 ns
+* A step of 17 V in series with Cm at 150 ns rings the tank at fp with about
+* 0.28 V on res, near the settled carrier, so a bench that needs only the
+* settled carrier skips the growth from the kick. Start-up is the startup
+* bench's, which keeps the empty resonator.
+.subckt baw_charged top bot
+Rm top m1 1.5
+Lm m1 m2 127.6407n
+Cm m2 m3 45f tc1=40e-6
+Vcharge m3 bot pwl(0 17 150n 17 150.1n 0)
+C0 top bot 1p
+.ends baw_charged

@@ -58,18 +58,27 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
    * - DR6
      - The divider figure passes a wrong XOR phase and a dead clock.
      - medium
-     - Every output period is counted at the source and held to 1.5 +- 0.1 input periods.
-     - divider bench (not built yet)
+     - The copy is ``q2`` of the rising-edge counter retimed by a latch that is open while
+       ``clk`` is low, so it lags by 1.5 input periods by construction. The bench counts input
+       cycles at the source and holds every output period to 1.5 +- 0.1 input periods; a
+       missing period counts as bad and a short record is an error.
+     - divider bench, row divider at tt, ss and ff; the period count's tests (wrong phase of
+       0.5 and 2.5 periods, dead output, divide by 3, short and garbled records)
    * - DR7
      - A bank model without loss misses 10 ppm.
      - medium
-     - The model fits a conductance with each bit's capacitance in both states.
-     - model bench (not built yet)
+     - The model bench fits C and G of the released bank and of each bit set, from the bank's
+       .ac at fp at all 64 codes, with a pair term for each lower bit set together with bit 5
+       (see the design failures), and takes the amplifier's gain and phase from its block run
+       at the transistors' fp, so the phase is exact there.
+     - model bench at tt, row model_agreement (64 codes against the transistor loop)
    * - DR8
      - The lookup can be read before it is written.
      - low
-     - A written flag, cleared by reset, holds code 32 until every entry is written.
-     - lut bench and reset test (not built yet)
+     - A written mask, cleared by reset, holds code 32 until every entry has been written,
+       and a rewritten entry does not count twice.
+     - lut bench (strobes before, during and on the edge of the last write must give
+       code 32), Icarus reset test (row lut_reset), planted fault lookup_reset_code
    * - DR9
      - The gm spread nearly fills the 25 % window.
      - low

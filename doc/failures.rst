@@ -670,18 +670,74 @@ Divider misses ss behind the squarer
 ------------------------------------
 
 Symptom
-   ``divider.bad_periods`` 33 at ss with a 20 ns settling allowance. Settled output periods
-   alternate between 1.37 and 1.63 input periods. The same bench gives 0 at tt and ff.
+   ``divider.bad_periods`` 40 at ss. Output periods alternated between 1.40 and 1.60 input
+   periods once the squarer had settled, while tt and ff gave 1.495 to 1.508.
 Cause
-   At ss the squarer's self-bias moves the clock's duty cycle for about 30 ns after ``en``
-   rises (high time from 358 ps down to 193 ps of 435 ps), and its slower edges widen the
-   skew between the rising-edge and falling-edge paths beyond the 0.1-period tolerance.
+   At ss and 2.3 GHz the squarer's first stage has a gain near one (its devices have about
+   0.1 V of overdrive at 1.62 V, 0 C), so ``clk`` rose to only 1.50 V, with slow edges and a
+   duty cycle of 47.5 %. The falling-edge path then reached the XOR about 40 ps later than
+   the rising-edge path, relative to their clock edges. Earlier, a 30 ns settling allowance
+   had also counted periods while the squarer's self-bias still moved.
 Fix
-   The settling allowance is 30 ns and the record 60 ns. The skew is not fixed yet, and the
-   row stays in ``signoff/pending``.
+   A pair of gates on ``q1`` (nfet and pfet, W = 0.42 um, L = 0.2 um) slows the rising-edge
+   path to match. The periods are now 1.465 to 1.536 input periods at tt, ss and ff. The bench
+   counts after 150 ns, once the squarer's input coupling has settled, which the carrier
+   always has by the time it has grown, and its source is the tank's 1 kohm at resonance.
+   At ss and 2.1 GHz, where ``clk`` swings fully, the trim leaves periods of 1.42 and 1.58,
+   inside the tolerance but with less room.
 Run
-   ``signoff sim signoff/foretune.toml divider --corner ss``, and the same deck run privately
-   with the clock saved.
+   ``signoff sim signoff/foretune.toml divider --corner ss`` (and tt, ff), and the same deck
+   run privately with the divider on its own supply and its inner nodes saved, at 2.1 and
+   2.3 GHz.
+
+Bank model without pair terms
+-----------------------------
+
+Symptom
+   Fitted as C(code) = c_fixed + sum of b_k c_k, the drawn bank's capacitance at fp missed
+   its own simulation by up to 1.75 fF over the 64 codes, about 25 ppm of carrier against
+   the 10 ppm limit of model_agreement.
+Cause
+   A released unit's plate couples to its neighbours, and bit 5's checkerboard is the only
+   neighbour that the lower bits' units have. Setting bit 5 together with another bit moves
+   that bit's capacitance.
+Fix
+   The model adds a term c_5k (and g_5k) for each lower bit k set together with bit 5, as the
+   loop bench's composition does. The fit residual is then 0.008 fF.
+Run
+   ``signoff sim signoff/foretune.toml model --corner tt``, refitted from its bank files with
+   and without the pair terms.
+
+Model latched at DC in a transient
+----------------------------------
+
+Symptom
+   The model oscillator, closed at ``res``, ran away to 7e12 V in a 1.5 us transient.
+Cause
+   The fitted load of the open amplifier on ``res`` has a negative conductance (go = -35 uS
+   at fp), and the model had it at DC too, with nothing else holding ``res`` there.
+Fix
+   The amplifier's drive and its conductance act through a band-pass at fp (Q of 0.5), and
+   1 Mohm holds ``res`` at DC, with go reduced by the same conductance so that the load at fp
+   is as fitted. The closed model then settles near 0.3 V at code 0 (i_limit of 0.15 mA).
+   The band-pass moved the model's frequency by less than 1 ppm against the transistors.
+Run
+   Private ngspice transient of the compiled model at code 0, tt parameters, 10 ps steps.
+
+Lookup stimulus refused by d_source
+-----------------------------------
+
+Symptom
+   The lookup bench stopped with "Time values in first column have to increase
+   monotonically" from the temperature sweep's d_source.
+Cause
+   Each strobe wrote its reading one cycle ahead, and strobes two cycles apart then wrote the
+   same time twice.
+Fix
+   Strobe and reading change together on the cycle boundary, half a cycle before the clock's
+   rising edge.
+Run
+   ``python3 -m foretune lut`` on a scratch folder.
 
 Divider above its current budget
 --------------------------------

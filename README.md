@@ -4,7 +4,13 @@ Foretune is a 2.1 GHz bulk-acoustic-wave (BAW) oscillator IP for SKY130 (1.8 V c
 two-stage sustaining amplifier holds an off-chip BAW resonator at its parallel resonance, and a
 6-bit bank of 63 equal MIM unit cells pulls it over the tuning word. There is no crystal and no
 PLL. The radio's temperature compensation writes the word from a table, so every code must land
-where the table expects it, under mismatch too.
+where the table expects it, under mismatch too. A divide-by-1.5 gives the power amplifier
+its carrier, a temperature-to-code lookup in SystemVerilog sets the word, and a Verilog-A
+model fitted from block runs stands in for the transistors in system simulations.
+
+You integrate Foretune from its datasheet, [doc/datasheet.rst](doc/datasheet.rst): pins,
+operating conditions, every row of the specification with its worst figure, plots, the
+lookup and how to use the model in a testbench.
 
 ```
              en                         code[5:0]
@@ -102,18 +108,21 @@ asserted asynchronously and must be released synchronously to `clk`.
 | wr_data | input | 6 | Code to write |
 | code | output | 6 | Registered tuning word |
 
-The lookup bench's row (`lut.unknown_outputs`) is measured by `benches/lut_reset.sh`, an
-Icarus testbench that asserts reset with the other inputs undriven and then strobes with
-no entry written. `benches/lut.sp` runs the lookup in ngspice through `d_cosim`, with the
-table writes and the temperature sweep read from files that `benches/lut_vectors.py`
-generates. `flow/run.sh` places and routes the lookup with the stock OpenROAD flow on
-sky130hd into build/flow/ and times the routed design at the slow and fast corners, each
-alone, with a 5% derate.
+The reset test (`benches/lut_reset.sh`) runs the lookup's source in Icarus: it asserts reset
+with the other inputs undriven, then strobes with no entry written, and counts every output
+bit that is X or Z (`lut.unknown_outputs`). The lookup bench (`python3 -m foretune lut`)
+calibrates the model at 0 and 85 C, writes the table through the port, and runs the lookup in
+ngspice through `d_cosim` (`benches/lut.sp`) while the temperature reading ramps from 0 to
+85 C. At every strobe it checks the model's carrier at that code and temperature against the
+channel, within half the largest step plus the drift across half an entry (56 ppm with the
+typical fit), and it requires code 32 from every strobe before the table is complete. Both
+print under the bench `lut`. `flow/run.sh` places and routes the lookup with the stock
+OpenROAD flow on sky130hd into build/flow/ and times the routed design at the slow and fast
+corners, each alone, with a 5% derate.
 
-The figures below come from `signoff sim signoff/foretune.toml flow --corner tt`, which
+The flow figures below come from `signoff sim signoff/foretune.toml flow --corner tt`, which
 ran the flow on one core in 255 s of wall time and 4.3 CPU-minutes. The slow corner is
-ss, 100 C, 1.60 V and the fast corner ff, -40 C, 1.95 V, each timed alone on the extracted
-routed layout.
+ss, 100 C, 1.60 V and the fast corner ff, -40 C, 1.95 V.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -121,17 +130,20 @@ routed layout.
 | Worst setup slack | 46.34 ns | 48.77 ns |
 | Worst hold slack | 1.050 ns | 0.167 ns |
 
-The routed lookup uses 10563 um2 of cells at 50% utilization. The reset test finds no
-unknown output bit (`lut.unknown_outputs` = 0 over 11 checks of the 6 bits).
+The routed lookup uses 10563 um2 of cells at 50% utilization.
 
-To run `benches/lut.sp`, build the lookup with `make lookup` first. The deck reads
-`$ROOT/build/lookup/foretune_lookup_cosim`, which `signoff` fills in with the project's
-root. The clock rises at the middle of each 62.5 ns cycle, reset is released after two
-cycles, and every other input changes on a cycle boundary. Entries 0 to 31 are written in
-cycles 4 to 35, an early strobe with `t` = 127 falls in cycle 20 while the table is still
-incomplete, and the strobe for each reading `t` = 0 to 127 falls in cycle 40 + 2t. The deck
-writes `lut_codes.txt` with one row per strobe: the strobed edge's time in seconds, `t`,
-and `code` a quarter cycle after the edge.
+## Model
+
+`model/foretune.va` is the Verilog-A model: the Butterworth-Van-Dyke resonator with its
+-20 ppm/C drift, the bank as C(code) = c_fixed + the sum of b_k c_k with a conductance g_k
+beside each, plus a term for each lower bit set together with bit 5, and the amplifier as a
+complex transadmittance into `res` with its own load. OpenVAF compiles it (`make model`).
+The model bench (`python3 -m foretune model`, a command bench) simulates the bank at all 64
+codes and the amplifier's transadmittance at the corner it is given, fits the parameters at
+the transistors' fp, runs the model's opened loop at all 64 codes and the transistor loop,
+and prints the worst frequency error (`model.freq_error_ppm`). Its log lists the fitted
+parameters. `make records` sweeps the model's carrier over 0 to 85 C at every code into
+doc/carrier_records.rst and doc/carrier_temperature.png.
 
 ## Results
 
@@ -235,6 +247,9 @@ Other targets:
 | `make plots` | Copies the plots of the last `make run` into doc/ |
 | `make layout-plots` | Renders the drawn blocks into doc/ with KLayout's Python module (`$PYTHON_EXE`) |
 | `make gain-chain` | Tabulates the loop's gain chain at ss into doc/gain_chain.rst |
+| `make model` | Compiles the Verilog-A model with OpenVAF into build/model/ |
+| `make records` | Sweeps the model's carrier over 0 to 85 C at every code into doc/ |
+| `make datasheet TABLE_RUN="..."` | Writes the datasheet's row table from the last `signoff run` of foretune.toml |
 | `make lookup` | Compiles the lookup for `d_cosim` into build/lookup/ |
 | `make flow` | Places and routes the lookup into build/flow/ and prints its route and slack figures |
 
@@ -250,6 +265,7 @@ crossed corners that is run by hand, outside CI (see doc/crossed_corners.rst).
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, and the top level foretune_osc |
+| model/ | The Verilog-A model of resonator, bank and amplifier |
 | rtl/ | The temperature-to-code lookup, its reset testbench and its `d_cosim` wrapper |
 | flow/ | OpenROAD flow configuration, constraints and timing script of the lookup |
 | layout/ | One Magic Tcl script per drawn block |
@@ -257,4 +273,4 @@ crossed corners that is run by hand, outside CI (see doc/crossed_corners.rst).
 | foretune/ | Python measurement package used by the decks' post steps |
 | tests/ | pytest tests, generated inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Configurations, the locked limits and the pending list |
-| doc/ | Design review, design failures, gain chain, crossed corners and plots |
+| doc/ | Datasheet, design review, design failures, carrier records, gain chain, crossed corners and plots |
