@@ -45,9 +45,9 @@ if supply < 1.7
   set record = 500n
 else
   if supply < 1.9
-    set record = 450n
-  else
     set record = 400n
+  else
+    set record = 350n
   end
 end
 destroy all

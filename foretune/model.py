@@ -203,7 +203,7 @@ def bench(folder, root="."):
                   "left out of the model")
 
     # Model loop at every code, against the transistors
-    simulate(folder, "model_loop.sp", transistor_deck_model(root), osdi=osdi, root=root)
+    simulate(folder, "model_loop.sp", model_deck(root), osdi=osdi, root=root)
     model = crossings(folder, "model_loop")
     worst, code, errors = agreement(model, transistors)
     with open(os.path.join(folder, FREQ_NAME), "w", encoding="ascii") as stream:
@@ -214,7 +214,7 @@ def bench(folder, root="."):
     return {"freq_error_ppm": worst}
 
 
-def transistor_deck_model(root):
+def model_deck(root):
     with open(os.path.join(root, "benches", "model_loop.sp"), encoding="ascii") as stream:
         return stream.read()
 
