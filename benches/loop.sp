@@ -1,5 +1,8 @@
 * Foretune broken-loop response at every code
 
+* KLU solves these operating points and sweeps about an eighth faster
+.option klu
+
 .include benches/resonator.spice
 .include benches/drive.spice
 .include benches/loads.spice
@@ -30,10 +33,10 @@ Xbank vdd 0 en res code0 code1 code2 code3 code4 code5 foretune_bank
 Xbaw res 0 baw_resonator
 Xpad res 0 pad_load
 Xsq vdd 0 en res clk foretune_squarer
-* The divider is parked by its own enable so that the operating point is
-* defined: with en high and clk at rest its dynamic nodes have no DC level,
-* and every operating point fell back to gmin stepping. Its clk load stays.
-Xdiv vdd 0 0 clk div_out foretune_div15
+* The divider is unpowered, so that the operating point is defined. Powered,
+* with clk at rest, its dynamic nodes have no DC level, even parked by en, and
+* every operating point fell back to gmin stepping. Its gates still load clk.
+Xdiv 0 0 0 clk div_out foretune_div15
 Xpa div_out 0 pa_input
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 

@@ -17,10 +17,12 @@ Awrites [wr_en wa4 wa3 wa2 wa1 wa0 wd5 wd4 wd3 wd2 wd1 wd0] writes
 Asweep [strobe t6 t5 t4 t3 t2 t1 t0] sweep
 .model sweep d_source input_file="lut_sweep.txt"
 
-* Run the lookup in Icarus (make lookup builds it)
+* Run the lookup in Icarus (make lookup builds it, the bench copies it here)
+* ngspice turns the netlist to lower case, sim_args too, so a path with capitals
+* to the compiled lookup is not found; the copy in the run folder has none.
 Alookup [clk rst_n t6 t5 t4 t3 t2 t1 t0 strobe wr_en wa4 wa3 wa2 wa1 wa0 wd5 wd4 wd3 wd2 wd1 wd0]
 + [code5 code4 code3 code2 code1 code0] lookup
-.model lookup d_cosim simulation="ivlng" sim_args=["$ROOT/build/lookup/foretune_lookup_cosim"]
+.model lookup d_cosim simulation="ivlng" sim_args=["foretune_lookup_cosim"]
 
 * Bring code and t back as voltages, with an unknown bit at half the supply
 Acode [code5 code4 code3 code2 code1 code0] [c5 c4 c3 c2 c1 c0] to_analog

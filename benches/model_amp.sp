@@ -1,5 +1,8 @@
 * Foretune amplifier admittances at fp, for the model fit
 
+* KLU solves these operating points and sweeps about an eighth faster
+.option klu
+
 .include benches/drive.spice
 .include benches/loads.spice
 
@@ -14,10 +17,10 @@ Xbias vdd 0 en iref ready foretune_bias
 Xmirror vdd 0 en iref res ib s1 s2 vbn foretune_mirror
 Xamp vdd 0 ready res fb_in fb_out ib s1 s2 foretune_amp
 Xsq vdd 0 en res clk foretune_squarer
-* The divider is parked by its own enable so that the operating point is
-* defined: with en high and clk at rest its dynamic nodes have no DC level,
-* and every operating point fell back to gmin stepping. Its clk load stays.
-Xdiv vdd 0 0 clk div_out foretune_div15
+* The divider is unpowered, so that the operating point is defined. Powered,
+* with clk at rest, its dynamic nodes have no DC level, even parked by en, and
+* every operating point fell back to gmin stepping. Its gates still load clk.
+Xdiv 0 0 0 clk div_out foretune_div15
 Xpa div_out 0 pa_input
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 Xbias_r vdd 0 en iref_r ready_r foretune_bias

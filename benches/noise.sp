@@ -21,7 +21,10 @@ Xsq vdd 0 en res clk foretune_squarer
 Cfb fb_out 0 10f $ loop join, as in foretune_osc
 Xbaw res 0 baw_charged
 Xpad res 0 pad_load
-Xdiv vdd 0 en clk div_out foretune_div15
+* The divider is unpowered: its gates load clk, which is all that the squarer
+* passes back to res. Powered, its switching took a third of this bench's time,
+* and the operating points of .ac and .noise fell back to gmin stepping.
+Xdiv 0 0 0 clk div_out foretune_div15
 Xpa div_out 0 pa_input
 
 * Loop join for the transient, opened for .ac and .noise
@@ -62,12 +65,14 @@ alter rjoin = 1e12
 alter rinj = 1m
 
 * Locate fp and the loaded Q
-ac lin 1401 2.09e9 2.16e9
+ac lin 141 2.09e9 2.16e9
 let t = v(fb_out) / v(fb_in)
 wrdata noise_loop.txt t
 
 * Open-loop noise density on the tank
-noise v(res) vinj lin 281 2.09e9 2.16e9
+* Steps of 250 kHz, a quarter of the tank's half-bandwidth, around code 63's fp
+* at every corner.
+noise v(res) vinj lin 81 2.11e9 2.13e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc

@@ -756,3 +756,20 @@ Fix
 Run
    Private ngspice deck of ``benches/divider.sp`` with the divider on its own supply, and
    ``make run`` (startup bench at tt, 27 C, extracted core) for the whole oscillator.
+
+Lookup bench blind in a clone with capitals in its path
+-------------------------------------------------------
+
+Symptom
+   In the clean-clone CI run the lookup bench reported 174 failures: every strobe gave code 0,
+   and the table had never been written. The same bench gave no failure in the working copy.
+Cause
+   ngspice turns the netlist to lower case, the ``sim_args`` string of ``d_cosim`` included,
+   and the clone's folder from ``mktemp`` holds capitals. Icarus was asked for a file that does
+   not exist, said so in the log, and ``d_cosim`` ran with no ports and no error.
+Fix
+   The bench copies the compiled lookup into the run folder and names it there, and it stops
+   with an error, printing no figure, when ngspice's log shows that the lookup did not load.
+Run
+   The clean-clone CI run of commit dbc243f (``bash .ci/run``), and ``python3 -m foretune lut``
+   on a folder with capitals in its path.

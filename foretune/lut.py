@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import os
+import shutil
 import subprocess
 
 import numpy as np
@@ -159,10 +160,11 @@ def run_deck(folder, root, stop):
     # The lookup in Icarus through d_cosim, its stimulus in the run folder
     with open(os.path.join(root, "benches", "lut.sp"), encoding="ascii") as stream:
         title, body = stream.read().split("\n", 1)
-    for old, new in (("$ROOT", os.path.abspath(root)), ("tran 1n 24u", f"tran 1n {stop:.4e}")):
-        if old not in body:
-            raise MeasureError(f"benches/lut.sp: expected {old!r}")
-        body = body.replace(old, new)
+    for line in ('sim_args=["foretune_lookup_cosim"]', "tran 1n 24u"):
+        if line not in body:
+            raise MeasureError(f"benches/lut.sp: expected {line!r}")
+    body = body.replace("tran 1n 24u", f"tran 1n {stop:.4e}")
+    shutil.copy(os.path.join(root, "build", "lookup", "foretune_lookup_cosim"), folder)
     deck = os.path.join(folder, "lut.sp")
     with open(deck, "w", encoding="ascii") as stream:
         stream.write(f"{title}\n.param vdd=1.8\n{body}")
@@ -172,6 +174,14 @@ def run_deck(folder, root, stop):
                             capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=folder))
     if result.returncode != 0:
         raise MeasureError(f"ngspice lut.sp failed (exit {result.returncode}), see {folder}/lut.log")
+
+    # A lookup that Icarus could not load leaves d_cosim with no ports and every code at 0
+    with open(os.path.join(folder, "lut.log"), encoding="ascii", errors="replace") as stream:
+        log = stream.read()
+    for sign in ("Unable to open", "mismatched XSPICE/co-simulator"):
+        if sign in log:
+            line = next(text for text in log.splitlines() if sign in text)
+            raise MeasureError(f"the lookup did not load in d_cosim: {line.strip()}")
     return read(os.path.join(folder, "lut_trace.txt"), min_rows=100)
 
 

@@ -194,3 +194,9 @@ def test_short_trace_fails():
 def test_bench_needs_compiled_lookup(tmp_path):
     with pytest.raises(MeasureError, match="make lookup"):
         lut.bench(str(tmp_path), str(tmp_path))
+
+
+def test_deck_names_the_lookup_without_a_path():
+    # ngspice lowers the case of sim_args, so the deck must not carry a path with capitals
+    text = open("benches/lut.sp").read()
+    assert 'sim_args=["foretune_lookup_cosim"]' in text
