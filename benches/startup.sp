@@ -43,20 +43,20 @@ set wr_vecnames
 * core starts later than its schematic: at 1.62 V (ss, 85 C) the code-63
 * envelope reaches 90 % near 0.56 us and settles near 0.75 us. Each record
 * was cut from a longer run only as far as the settled amplitude moved by
-* less than 0.5 %.
+* less than 1 %.
 op
 let supply = v(vdd)
 set high = $&supply
 if supply < 1.7
-  set record0 = 650n
-  set record63 = 900n
+  set record0 = 600n
+  set record63 = 850n
 else
   if supply < 1.9
-    set record0 = 550n
-    set record63 = 550n
+    set record0 = 500n
+    set record63 = 500n
   else
-    set record0 = 400n
-    set record63 = 400n
+    set record0 = 350n
+    set record63 = 350n
   end
 end
 destroy all

@@ -147,48 +147,34 @@ doc/carrier_records.rst and doc/carrier_temperature.png.
 
 ## Results
 
-The rows below are copied from `build/signoff/foretune/spec/table.md` of the clean-clone CI run
-of commit 29c5e09 (`bash .ci/run`, which ends with `signoff run` on each configuration), at the
-tt, ss (1.62 V, res and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C
-where a row asks for both, with 30 fixed-seed mismatch samples at tt for the rows that have
-them. The amplifier, the mirror and the bank are simulated from their extracted layouts
-(wiring capacitance, no resistance), and the bias and the squarer, which are not drawn, from
-their schematics; signoff therefore labels every row "on the schematic". Rows not met are
-listed with their reasons in `signoff/pending`.
+The datasheet lists every row. The short table below is copied from
+`build/signoff/foretune/spec/table.md` of the clean-clone CI run of commit 371e991 (`bash
+.ci/run`, which ends with `signoff run` on each configuration), over the tt, ss (1.62 V, res
+and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for
+both, with 30 fixed-seed mismatch samples at tt for the rows that have them. The amplifier,
+the mirror and the bank ran from their extracted layouts (wiring capacitance, no resistance),
+and the bias, the squarer and the divider from their schematics; signoff therefore labels
+these rows "on the schematic". The model rows ran the Verilog-A model, and the lookup rows its
+RTL and its routed layout.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes | at least 3 | 3.0188 | V/V | ss temp=85 | 3.0188 | 7.2167 | met on the schematic |
-| Tuning span from code 0 to code 63 | at least 2500 | 2501.3 | ppm | ff temp=85 | 2501.3 | 3429.6 | met on the schematic |
-| Largest loop gain at any other zero-phase crossing, 1 kHz to 20 GHz, every code (3 dB margin) | at most 0.7 | 0.51894 | V/V | ss temp=0 | 0.47979 | 0.51894 | met on the schematic |
-| Smallest bank step over the mean step, every sample | at least 0.5 | 0.77768 |  | tt sample 15 | 0.77768 | 0.78584 | met on the schematic |
-| Largest bank step over the mean step, every sample | at most 1.6 | 1.2964 |  | tt sample 3 | 1.2811 | 1.2964 | met on the schematic |
-| Codes whose frequency does not fall below the previous code's, every sample | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Branch-to-branch bias current mismatch, sigma | at most 1 | 0.40274 | % | tt, sigma of 30 samples | 0.40274 | 0.40274 | met on the schematic |
-| Reference and mirror outputs within 5% of settled, from the enable edge and from the supply crossing 90% during a 10 us ramp | at most 200 | 43.619 | ns | ss | 29.793 | 43.619 | met on the schematic |
-| Sustaining-stage gm at typical | at least 0 | 0.0044843 | S | tt | 0.0044843 | 0.0044843 | met on the schematic (stretch) |
-| Lowest sustaining-stage gm over corners and temperature | at least 0 | 0.0038096 | S | ss temp=85 | 0.0038096 | 0.0052109 | met on the schematic (stretch) |
-| Highest sustaining-stage gm over corners and temperature | at most 1 | 0.0052109 | S | ff temp=0 | 0.0038096 | 0.0052109 | met on the schematic (stretch) |
-| Enable to 90% of the settled tank amplitude, worse of codes 0 and 63 | at most 500 | 564.7 | ns | ss temp=85 | 196.58 | 564.7 | missed on the schematic |
-| Divider-input swing in steady oscillation, share of the supply, codes 0 and 63 | at least 90 | 100.02 | % | ss temp=0 | 100.02 | 107.71 | met on the schematic |
-| Tuning span measured on the running oscillator, code 0 to code 63 | at least 2500 | 2931 | ppm | tt | 2931 | 2931 | met on the schematic |
-| Supply current while oscillating, worse of codes 0 and 63 | at most 1.8 | 1.6457 | mA | tt | 1.6457 | 1.6457 | met on the schematic |
-| Output periods outside 1.5 +- 0.1 input periods, and missing ones, over 60 input cycles at 2.3 GHz counted at the source | at most 0 |  |  |  |  |  | not measured |
-| Model frequency against the transistors, worst of the 64 codes | at most 10 |  | ppm |  |  |  | not measured |
-| Phase noise at 100 kHz offset, Leeson estimate from .noise and the resonator Q | at most -120 | -123.29 | dBc/Hz | ff | -125.07 | -123.29 | met on the schematic (stretch) |
-| Self-checking lookup bench around the oscillator model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Router violations of the lookup's routed layout | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Released bank plate within 5% of its settled level after a change from code 32 to 31 | at most 1000 | 449.86 | ns | ss | 185.36 | 449.86 | met on the schematic |
-| Small-signal loop gain at the oscillation frequency, lowest of the 64 codes, every mismatch sample | at least 3 | 3.5777 | V/V | tt sample 25 | 3.5777 | 6.8985 | met on the schematic |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| loop_gain | at least 3 | 3.019 | ss, 85 C | met |
+| span | at least 2500 ppm | 2501.2 ppm | ff, 85 C | met |
+| step_low, step_high | 0.5 to 1.6 | 0.778 to 1.296 | tt samples | met |
+| monotonic | 0 reversals | 0 | every sample | met |
+| startup | at most 500 ns | 563.3 ns | ss, 85 C | missed, pending |
+| carrier_swing | at least 90 % | 105.4 % | ss, 0 C | met |
+| supply_current | at most 1.8 mA | 1.759 mA | tt | met |
+| divider | 0 bad periods | 0 | every corner | met |
+| model_agreement | at most 10 ppm | 0.53 ppm | tt | met |
+| lut_bench, lut_reset | 0 | 0 | | met |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 46.3 ns, 0.167 ns | slow and fast | met |
+| phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.3 dBc/Hz | ff | met |
 
-Loop gain and span are met on the extracted core, but without the 15 % margin aimed for:
-3.02 at ss, 85 C against 3, and 2501 ppm at ff, 85 C against 2500. Start-up at ss is missed
-(565 ns at 85 C, 507 ns at 0 C, against 500 ns). The CI run took 1229 s of wall time and
-129 CPU-minutes on this machine's eight cores. The design failures page gives the
-attempts behind each.
+Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
+Start-up at ss is missed (563 ns at 85 C and 503 ns at 0 C against 500 ns) and stands in
+`signoff/pending`; the design failures page gives the three attempts behind it. CI_TIME_LINE
 
 Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
 other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
@@ -198,25 +184,26 @@ extracted core).
 
 ![Frequency against code](doc/freq_vs_code.png)
 
-The plot above and the one below come from `make run` at tt and 27 C on the extracted core.
+The plot above and the one below come from `make run` at tt and 27 C on the extracted core
+(commit 005d55c, divider included).
 In the start-up bench each code starts from an operating point with `en` low and an empty
 resonator, `en` rises at 10 ns and `ready` fires the kick about 80 ns later. The amplitude
 regulator then holds the carrier near 0.3 V.
 
 ![Start-up from enable](doc/startup.png)
 
-Other figures of the same `make run`, extracted core, tt, 27 C:
+Other figures of the same `make run` (commit 005d55c, extracted core, tt, 27 C):
 
 | Figure | Value |
 |---|---|
 | Lowest loop gain over the 64 codes | 5.18 |
 | Span, code 0 to code 63 (small signal) | 2958 ppm |
-| Start-up time, enable to 90 % | 329 ns (worse of codes 0 and 63) |
-| Settled amplitude on `res` | 0.319 V (code 0), 0.284 V (code 63) |
-| Least drain-source voltage over a cycle | 139 mV (stage-1 cascode), 138 mV (stage-1 gm device) |
-| Room under the mirror at the carrier's peak | 572 mV |
-| Kick ring on `res` after `ready` | 0.12 mV (code 0), 10.5 mV (code 63) |
-| Supply current while oscillating | 1.646 mA |
+| Start-up time, enable to 90 % | 323 ns (worse of codes 0 and 63) |
+| Settled amplitude on `res` | 0.320 V (code 0), 0.283 V (code 63) |
+| Least drain-source voltage over a cycle | 139 mV (stage-1 cascode), 137 mV (stage-1 gm device) |
+| Room under the mirror at the carrier's peak | 571 mV |
+| Kick ring on `res` after `ready` | 0.15 mV (code 0), 10.7 mV (code 63) |
+| Supply current while oscillating, divider included | 1.759 mA |
 
 The phase noise is a Leeson estimate from the amplifier's `.noise` at code 63, the loaded Q of
 the loop, and the carrier amplitude that the same bench takes from its own closed-loop
