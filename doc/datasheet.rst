@@ -124,7 +124,7 @@ Frequency against code
 
 The carrier falls monotonically from code 0 to code 63. Each step stays between 0.78 and
 1.30 times the mean step over the 30 mismatch samples of the clean-clone CI run of commit
-371e991. The plot comes from ``make run`` at tt and 27 C on the extracted core (commit
+6dc28a7. The plot comes from ``make run`` at tt and 27 C on the extracted core (commit
 005d55c).
 
 Start-up from enable

@@ -88,8 +88,10 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
    * - DR10
      - The start-up bench needs both codes in one run.
      - low
-     - One deck holds both codes at 0.5 us each in 20 ps steps, and faults aim at the short
-       benches.
+     - One deck holds both codes, each record set by the supply and cut as far as the settled
+       amplitude moves by less than 1 %, in 30 ps steps with KLU, and faults aim at the short
+       benches. The divider's switching made this bench slower; the CI time entry of the
+       design failures gives the run times.
      - CI time printed by ``.ci/run``
    * - R1
      - An off leaker cannot lift a plate that was just switched off, so a step from code 32 to 31

@@ -773,3 +773,31 @@ Fix
 Run
    The clean-clone CI run of commit dbc243f (``bash .ci/run``), and ``python3 -m foretune lut``
    on a folder with capitals in its path.
+
+CI over its CPU budget with the divider
+---------------------------------------
+
+Symptom
+   With the divider in the oscillator, ``signoff run signoff/foretune.toml`` took 231
+   CPU-minutes on this machine's eight cores, and the clean-clone CI run of commit dbc243f
+   187 CPU-minutes before it had reached the block configurations, against 150.
+Cause
+   Two things. In the small-signal benches the divider sat at rest with its dynamic nodes at
+   no defined level, so every operating point of the loop bench fell back to true gmin
+   stepping and the loop bench took 75 CPU-minutes instead of 26. And the divider's switching
+   raises the cost of every start-up and noise transient, which with eight runs at once on
+   eight cores took 100 to 117 CPU-minutes in the start-up bench alone.
+Fix
+   The small-signal benches (loop, gm and the model's amplifier run) hold the divider
+   unpowered, so its gates still load ``clk``, and solve with KLU; the loop bench is back to
+   24 CPU-minutes. The start-up bench solves with KLU, about an eighth faster, and its
+   records were cut as far as the settled amplitude moved by less than 1 %. The noise bench
+   starts from a charged resonator, holds the divider unpowered and sweeps only the steps it
+   needs. The clean-clone CI run of commit 371e991 printed 1714 s of wall time and 158
+   CPU-minutes. With the start-up records cut, that of commit 6dc28a7 printed 1501 s and 137
+   CPU-minutes. The shorter records read the settled amplitude up to 1 % low, which moved
+   the start-up time at ss, 85 C from 563 to 557 ns.
+Run
+   ``signoff run signoff/foretune.toml`` at commit 61b2e32, timed, the clean-clone CI runs of
+   commits dbc243f, 371e991 and 6dc28a7, and a 350 ns start-up transient at tt with the
+   divider powered and unpowered (193 s against 169 s).

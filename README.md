@@ -148,7 +148,7 @@ doc/carrier_records.rst and doc/carrier_temperature.png.
 ## Results
 
 The datasheet lists every row. The short table below is copied from
-`build/signoff/foretune/spec/table.md` of the clean-clone CI run of commit 371e991 (`bash
+`build/signoff/foretune/spec/table.md` of the clean-clone CI run of commit 6dc28a7 (`bash
 .ci/run`, which ends with `signoff run` on each configuration), over the tt, ss (1.62 V, res
 and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for
 both, with 30 fixed-seed mismatch samples at tt for the rows that have them. The amplifier,
@@ -163,7 +163,7 @@ RTL and its routed layout.
 | span | at least 2500 ppm | 2501.2 ppm | ff, 85 C | met |
 | step_low, step_high | 0.5 to 1.6 | 0.778 to 1.296 | tt samples | met |
 | monotonic | 0 reversals | 0 | every sample | met |
-| startup | at most 500 ns | 563.3 ns | ss, 85 C | missed, pending |
+| startup | at most 500 ns | 556.6 ns | ss, 85 C | missed, pending |
 | carrier_swing | at least 90 % | 105.4 % | ss, 0 C | met |
 | supply_current | at most 1.8 mA | 1.759 mA | tt | met |
 | divider | 0 bad periods | 0 | every corner | met |
@@ -173,8 +173,9 @@ RTL and its routed layout.
 | phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.3 dBc/Hz | ff | met |
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
-Start-up at ss is missed (563 ns at 85 C and 503 ns at 0 C against 500 ns) and stands in
-`signoff/pending`; the design failures page gives the three attempts behind it. CI_TIME_LINE
+Start-up at ss is missed (557 ns at 85 C and 503 ns at 0 C against 500 ns) and stands in
+`signoff/pending`; the design failures page gives the three attempts behind it. The CI run
+took 1501 s of wall time and 137 CPU-minutes on this machine's eight cores.
 
 Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
 other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
