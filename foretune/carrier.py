@@ -1,29 +1,30 @@
 # Carrier of the Verilog-A model at any code and temperature
 
 import os
-import subprocess
 
 import numpy as np
 
-from . import loop, model, note
+from . import loop, note
+from .ngspice import simulate
 from .wrdata import MeasureError, named_complex, read
 
 OSDI = os.path.join("build", "model", "foretune.osdi")
 SWEEP = "ac lin 111 2.095e9 2.15e9"
-TEMPERATURE_LOW = 0.0
-TEMPERATURE_HIGH = 85.0
+
+# The model's own defaults, the typical fit
+TYPICAL_CARDS = """.model baw_model foretune_baw
+.model bank_model foretune_bank
+.model amp_model foretune_amp
+"""
 
 DECK = """* Foretune model carrier at set codes and temperatures
 .include {root}/benches/resonator.spice
-.model baw_typical foretune_baw
-.model bank_typical foretune_bank
-.model amp_typical foretune_amp
-
-* Model oscillator opened at sense, its parameters the typical fit
-Nbaw res 0 baw_typical
+{cards}
+* Model oscillator opened at sense
+Nbaw res 0 baw_model
 Xpad res 0 pad_load
-Nbank res code0 code1 code2 code3 code4 code5 bank_typical
-Namp sense res amp_typical
+Nbank res code0 code1 code2 code3 code4 code5 bank_model
+Namp sense res amp_model
 Vinj sense 0 dc 0 ac 1
 Vc0 code0 0 0
 Vc1 code1 0 0
@@ -58,30 +59,17 @@ def point_name(prefix, index):
     return f"{prefix}_{index:05d}.txt"
 
 
-def write_deck(path, points, prefix, root):
+def write_deck(points, prefix, root, cards):
     blocks = [POINT.format(temperature=temperature, pins=code_pins(code), sweep=SWEEP,
                            name=point_name(prefix, index))
               for index, (code, temperature) in enumerate(points)]
-    with open(path, "w", encoding="ascii") as stream:
-        stream.write(DECK.format(root=os.path.abspath(root), points="".join(blocks)))
+    return DECK.format(root=os.path.abspath(root), cards=cards, points="".join(blocks))
 
 
-def frequencies(folder, points, prefix="carrier", root="."):
-    # Simulate the model's open loop at each (code, temperature) and find its crossing
-    if not os.path.isfile(os.path.join(root, OSDI)):
-        raise MeasureError(f"{OSDI} is missing, make model compiles it")
-    folder = os.path.abspath(folder)
-    deck = os.path.join(folder, f"{prefix}.sp")
-    write_deck(deck, points, prefix, root)
-    model.write_spiceinit(folder, os.path.abspath(root), os.path.abspath(os.path.join(root, OSDI)))
-    log = os.path.join(folder, f"{prefix}.log")
-    note("carrier", f"ngspice {os.path.basename(deck)}, {len(points)} points")
-    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=folder))
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice {os.path.basename(deck)} failed (exit {result.returncode}), see {log}")
+def crossings(folder, prefix, count):
+    # Main zero-phase crossing of each point's sweep
     found = []
-    for index in range(len(points)):
+    for index in range(count):
         table = read(os.path.join(folder, point_name(prefix, index)))
         try:
             main, _ = loop.main_crossing(table.scale, named_complex(table, "t"))
@@ -89,6 +77,17 @@ def frequencies(folder, points, prefix="carrier", root="."):
             raise MeasureError(f"{table.label}: {error}") from None
         found.append(main.frequency)
     return np.array(found)
+
+
+def frequencies(folder, points, prefix="carrier", root=".", cards=TYPICAL_CARDS):
+    # Simulate the model's open loop at each (code, temperature) and find its crossing
+    if not os.path.isfile(os.path.join(root, OSDI)):
+        raise MeasureError(f"{OSDI} is missing, make model compiles it")
+    folder = os.path.abspath(folder)
+    note("carrier", f"{prefix}.sp, {len(points)} points")
+    simulate(folder, f"{prefix}.sp", write_deck(points, prefix, root, cards),
+             osdi=os.path.abspath(os.path.join(root, OSDI)), root=root)
+    return crossings(folder, prefix, len(points))
 
 
 def table_grid(folder, temperatures, prefix="carrier", root="."):

@@ -8,7 +8,8 @@ import subprocess
 
 import numpy as np
 
-from . import carrier, loop, model, note
+from . import carrier, loop, note
+from .ngspice import write_spiceinit
 from .wrdata import MeasureError, read
 
 ENTRIES = 32
@@ -168,7 +169,7 @@ def run_deck(folder, root, stop):
     deck = os.path.join(folder, "lut.sp")
     with open(deck, "w", encoding="ascii") as stream:
         stream.write(f"{title}\n.param vdd=1.8\n{body}")
-    model.write_spiceinit(folder, os.path.abspath(root))
+    write_spiceinit(folder, os.path.abspath(root))
     note("lut", "ngspice lut.sp, the lookup in Icarus")
     result = subprocess.run(["ngspice", "-b", "-o", "lut.log", "lut.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=folder))

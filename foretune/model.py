@@ -1,11 +1,11 @@
 # Model fit and agreement
 
 import os
-import subprocess
 
 import numpy as np
 
-from . import loop, note
+from . import carrier, loop, note
+from .ngspice import simulate
 from .wrdata import MeasureError, named_complex, read
 
 BANK_TERMS = ["fixed", "0", "1", "2", "3", "4", "5", "50", "51", "52", "53", "54"]
@@ -63,22 +63,9 @@ def model_cards(bank_c, bank_g, amp):
     bank = " ".join([f"c_{term}={bank_c[term]:.9e} g_{term}={bank_g[term]:.9e}" for term in BANK_TERMS])
     amp_values = " ".join(f"{name}={value:.9e}" for name, value in amp.items())
     return (f"* Fitted by python3 -m foretune model\n"
-            f".model baw_fit foretune_baw\n"
-            f".model bank_fit foretune_bank {bank}\n"
-            f".model amp_fit foretune_amp {amp_values}\n")
-
-
-def crossings(folder, prefix, codes=range(loop.CODES)):
-    # Main zero-phase crossing of each code's sweep
-    found = {}
-    for code in codes:
-        table = read(os.path.join(folder, f"{prefix}_{code}.txt"))
-        try:
-            main, _ = loop.main_crossing(table.scale, named_complex(table, "t"))
-        except MeasureError as error:
-            raise MeasureError(f"{table.label}: {error}") from None
-        found[code] = main.frequency
-    return found
+            f".model baw_model foretune_baw\n"
+            f".model bank_model foretune_bank {bank}\n"
+            f".model amp_model foretune_amp {amp_values}\n")
 
 
 def read_transistor_frequencies(path):
@@ -126,15 +113,6 @@ def read_amp(folder):
 
 # Simulation
 
-def write_spiceinit(folder, root, osdi=None):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{root}' )"]
-    if osdi:
-        lines.append(f"osdi {osdi}")
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as stream:
-        stream.write("\n".join(lines) + "\n")
-
-
 def transistor_deck(root, name, header, netlist, replace=None):
     # The bench's own lines after the corner's models and the cells
     with open(os.path.join(root, "benches", name), encoding="ascii") as stream:
@@ -147,33 +125,17 @@ def transistor_deck(root, name, header, netlist, replace=None):
     return f"{title}\n.include {header}\n.include {netlist}\n.include {kit_cells}\n{body}"
 
 
-def simulate(folder, deck_name, text, osdi=None, root="."):
-    # One ngspice run in the run folder, its log beside the deck
-    with open(os.path.join(folder, deck_name), "w", encoding="ascii") as stream:
-        stream.write(text)
-    write_spiceinit(folder, os.path.abspath(root), osdi)
-    log_name = deck_name.replace(".sp", ".log")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    note("model", f"ngspice {deck_name}")
-    result = subprocess.run(["ngspice", "-b", "-o", log_name, deck_name], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    with open(os.path.join(folder, log_name), encoding="ascii", errors="replace") as stream:
-        log = stream.read()
-    failed = [line for line in log.splitlines() if line.lower().startswith("error")
-              or "simulation interrupted" in line.lower() or "fatal" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"ngspice {deck_name} failed (exit {result.returncode}): "
-                           f"{failed[0] if failed else result.stderr.strip()[:200]}")
-
-
 def bench(folder, root="."):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
-    osdi = os.path.abspath(os.path.join(root, "build", "model", "foretune.osdi"))
-    if not os.path.isfile(osdi):
-        raise MeasureError(f"{osdi} is missing, make model compiles it")
+    if not os.path.isfile(os.path.join(root, carrier.OSDI)):
+        raise MeasureError(f"{carrier.OSDI} is missing, make model compiles it")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP must give the corner's temperature") from None
 
     # Bank and amplifier blocks at this corner
     simulate(folder, "model_bank.sp", transistor_deck(root, "model_bank.sp", header, netlist), root=root)
@@ -192,8 +154,9 @@ def bench(folder, root="."):
     bank_c, bank_g, residual = fit_bank(at_fp, frequency)
     amp_freq, stage1, stage2, own, bypass = read_amp(folder)
     amp = fit_amp(amp_freq, stage1, stage2, own, frequency)
+    cards = model_cards(bank_c, bank_g, amp)
     with open(os.path.join(folder, MODEL_NAME), "w", encoding="ascii") as stream:
-        stream.write(model_cards(bank_c, bank_g, amp))
+        stream.write(cards)
     note("model", f"fitted at {frequency:.9e} Hz, bank capacitance residual {residual * 1e15:.4f} fF")
     for term in BANK_TERMS:
         note("model", f"c_{term} = {bank_c[term]:.6e} F, g_{term} = {bank_g[term]:.6e} S")
@@ -203,8 +166,9 @@ def bench(folder, root="."):
                   "left out of the model")
 
     # Model loop at every code, against the transistors
-    simulate(folder, "model_loop.sp", model_deck(root), osdi=osdi, root=root)
-    model = crossings(folder, "model_loop")
+    found = carrier.frequencies(folder, [(code, temperature) for code in range(loop.CODES)], "model_loop",
+                                root, cards)
+    model = dict(enumerate(found))
     worst, code, errors = agreement(model, transistors)
     with open(os.path.join(folder, FREQ_NAME), "w", encoding="ascii") as stream:
         stream.write("code,transistors_hz,model_hz,error_ppm\n")
@@ -212,11 +176,6 @@ def bench(folder, root="."):
             stream.write(f"{each},{transistors[each]:.12g},{model[each]:.12g},{errors[each]:.6g}\n")
     note("model", f"worst error {errors[code]:+.3f} ppm at code {code}, table in {FREQ_NAME}")
     return {"freq_error_ppm": worst}
-
-
-def model_deck(root):
-    with open(os.path.join(root, "benches", "model_loop.sp"), encoding="ascii") as stream:
-        return stream.read()
 
 
 def measure(folder):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from foretune import model
+from foretune import carrier, model
 from foretune.wrdata import MeasureError
 
 FREQUENCY = 2.12e9
@@ -127,8 +127,8 @@ def test_crossings_of_known_loops(tmp_path):
         centre = 2.12e9 + code * 1e6
         t = 4.0 / (1 + 2j * 900 * (freq - centre) / centre)
         lines = ["frequency t t"] + [f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(freq, t)]
-        (tmp_path / f"model_loop_{code}.txt").write_text("\n".join(lines) + "\n")
-    found = model.crossings(str(tmp_path), "model_loop", range(3))
+        (tmp_path / carrier.point_name("model_loop", code)).write_text("\n".join(lines) + "\n")
+    found = carrier.crossings(str(tmp_path), "model_loop", 3)
     for code in range(3):
         assert found[code] == pytest.approx(2.12e9 + code * 1e6, rel=1e-8)
 
