@@ -42,12 +42,26 @@ let drift2 = abs(tran1.end2 - stage2_ua)
 let held = (drift1 lt 0.001*stage1_ua) and (drift2 lt 0.001*stage2_ua) and (stage1_ua gt 100) and (stage2_ua gt 100)
 
 * Print figures only from a held operating point
-* Stage 1 has 16 source units and stage 2 has 24, each copied from one diode
+* Each branch is taken over its unit count: i1 17, ib 1, s1 16 and s2 24.
+* Every pair is the signed difference of its two unit currents in percent
+* of their mean.
 if held
+  let unit_i1 = i1_ua/17
+  let unit_ib = ib_ua
   let unit1 = stage1_ua/16
   let unit2 = stage2_ua/24
   let mismatch_pct = 100*(unit1 - unit2)/((unit1 + unit2)/2)
+  let pair_i1_ib_pct = 100*(unit_i1 - unit_ib)/((unit_i1 + unit_ib)/2)
+  let pair_i1_s1_pct = 100*(unit_i1 - unit1)/((unit_i1 + unit1)/2)
+  let pair_i1_s2_pct = 100*(unit_i1 - unit2)/((unit_i1 + unit2)/2)
+  let pair_ib_s1_pct = 100*(unit_ib - unit1)/((unit_ib + unit1)/2)
+  let pair_ib_s2_pct = 100*(unit_ib - unit2)/((unit_ib + unit2)/2)
   print mismatch_pct
+  print pair_i1_ib_pct
+  print pair_i1_s1_pct
+  print pair_i1_s2_pct
+  print pair_ib_s1_pct
+  print pair_ib_s2_pct
   print stage1_ua
   print stage2_ua
   print i1_ua
