@@ -18,17 +18,18 @@ XNs vc nk vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 XPv vc vc vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.9 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit L so vc tracks the unit threshold
 XCcas vc vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, grounds vc at the carrier
 
-* PMOS fingers, interdigitated
-* Each unit is two 10 um fingers around one drain stripe, and the cascodes
-* of a branch share their stripes in a row of their own. Both keep junction
+* PMOS units, interdigitated
+* Each unit is two fingers around one drain stripe, and the cascodes of a
+* branch share their stripes in a row of their own. Both keep junction
 * capacitance off x1 and i1.
-XPm1_1 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit, 18 um2 at gm/Id 9, 17 units for 510 uA, 252 um2 a branch
+XPmin x0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ input unit
+XPcin iref vc x0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cascode
+XPm1_1 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit, 18 um2 at gm/Id 9, 17 units for 510 uA, 306 um2 a branch
 XPc1_1 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, L=0.22 gives the most gm*ro for its Vsg
 XPm1_2 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_2 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_3 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_3 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
-XPmb ib iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ ib unit, 30 uA for the gate bias chain, no cascode so it keeps 0.2 V of room at 1.62 V
 XPm1_4 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_4 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_5 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
@@ -37,10 +38,6 @@ XPm1_6 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58
 XPc1_6 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_13 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_13 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
-XPmd xd iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ id unit, 30 uA into the stage-current diode
-XPcd vbn vc xd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ id cascode
-XPmin x0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ input unit
-XPcin iref vc x0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input cascode
 XPm1_7 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_7 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 XPm1_8 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
@@ -62,39 +59,84 @@ XPc1_16 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 
 XPm1_17 x1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ i1 unit
 XPc1_17 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i1 cascode
 
+* Stage-current hop
+* Every stage copy differs from i1 by this branch and the NMOS diode, so
+* each is 16 units as four strings of four, 0.3 % sigma where one unit gave
+* 1.3 %. A string carries less than its equivalent single device, the
+* PMOS string by 8 % and the NMOS one by 18 %, so the id units are
+* narrowed until the source copies land at one unit each at tt.
+XPmd1_1 xd1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit, W=18.5 puts 26 uA through the diode so its copies carry 30 uA
+XPmd1_2 xd1_2 iref xd1_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd1_3 xd1_3 iref xd1_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd1_4 xd iref xd1_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd2_1 xd2_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd2_2 xd2_2 iref xd2_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd2_3 xd2_3 iref xd2_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd2_4 xd iref xd2_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd3_1 xd3_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd3_2 xd3_2 iref xd3_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd3_3 xd3_3 iref xd3_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd3_4 xd iref xd3_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd4_1 xd4_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd4_2 xd4_2 iref xd4_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd4_3 xd4_3 iref xd4_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPmd4_4 xd iref xd4_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=2.6825 as=5.365 pd=19.08 ps=38.16 $ id unit
+XPcd vbn vc xd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ id cascode
+
+* Gate bias chain current
+* Four strings of four like the hop, widened to give back the 9 % that a
+* string loses, and left without a cascode so that ib keeps 0.2 V of room
+* at 1.62 V.
+XPmb1_1 xb1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit, 30 uA for the gate bias chain
+XPmb1_2 xb1_2 iref xb1_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb1_3 xb1_3 iref xb1_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb1_4 ib iref xb1_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb2_1 xb2_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb2_2 xb2_2 iref xb2_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb2_3 xb2_3 iref xb2_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb2_4 ib iref xb2_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb3_1 xb3_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb3_2 xb3_2 iref xb3_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb3_3 xb3_3 iref xb3_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb3_4 ib iref xb3_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb4_1 xb4_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb4_2 xb4_2 iref xb4_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb4_3 xb4_3 iref xb4_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+XPmb4_4 ib iref xb4_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ ib unit
+
 * Park while disabled
 XPpark iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
 XPvpark vc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
 XNkpark nk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
 
 * Start boost
-* Without it the outputs take about 90 ns to settle at tt, 27 C. For 10 to
-* 16 ns after en rises, replica diodes are tied to iref and vc and pulled
+* Without it the outputs take about 90 ns to settle at tt, 27 C. For 15 to
+* 25 ns after en rises, replica diodes are tied to iref and vc and pulled
 * down hard, so both lines land near their working voltages and the input
 * diode and Pv settle the rest. A supply ramp gives no pulse and needs none.
 XRd enk td vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 56 kohm, with Cd sets the pulse
-XCd td vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+XCd td vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, long enough to move the 7 pF on iref
 Xtdi td vss vss vdd vdd tdb sky130_fd_sc_hd__inv_1 $ minimum
 Xbsn en tdb vss vss vdd vdd bstb sky130_fd_sc_hd__nand2_1 $ minimum
 Xbsi bstb vss vss vdd vdd bst sky130_fd_sc_hd__inv_2 $ drives the switch and pull-down gates
-XPr1 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L lands iref near the unit Vsg
-XPr2 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr3 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr4 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr5 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr6 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr7 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr8 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr9 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr10 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr11 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr12 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr13 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr14 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr15 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
-XPr16 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ replica diode, unit L
+XPr1 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L lands iref near the unit Vsg
+XPr2 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr3 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr4 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr5 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr6 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr7 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr8 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr9 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr10 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr11 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr12 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr13 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr14 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr15 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
+XPr16 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
 XNsw rep bst iref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 to 1.2 kohm to the gate line
-XNbs rep bst vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 430 uA at tt, near 16 units of 30 uA
+XNbs rep bst vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 860 uA at tt, near 32 units of 30 uA
 XPrpark rep bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the replica node
 XPrc repc repc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight Pv in one, replica of vc
 XNsc repc bst vc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Nsw copy for vc
@@ -102,9 +144,25 @@ XNbc repc bst vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps
 XPrcpark repc bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the vc replica
 
 * Stage current sources
-* Both stages copy one diode, so only their own 160 to 240 um2 sets the branch
-* mismatch. s1 and s2 sit near 0.3 V, 0.1 V above the edge of saturation.
-XNd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one source unit at id
+* Both stages copy one diode, so only their own 160 to 240 um2 sets the
+* stage-to-stage mismatch. s1 and s2 sit near 0.3 V, 0.1 V above the edge
+* of saturation. The diode is 16 source units as four strings of four.
+XNd1_1 nd1_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit, the string carries id at the sink gate voltage
+XNd1_2 nd1_2 vbn nd1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd1_3 nd1_3 vbn nd1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd1_4 vbn vbn nd1_3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd2_1 nd2_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd2_2 nd2_2 vbn nd2_1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd2_3 nd2_3 vbn nd2_2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd2_4 vbn vbn nd2_3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd3_1 nd3_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd3_2 nd3_2 vbn nd3_1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd3_3 nd3_3 vbn nd3_2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd3_4 vbn vbn nd3_3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd4_1 nd4_1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd4_2 nd4_2 vbn nd4_1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd4_3 nd4_3 vbn nd4_2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
+XNd4_4 vbn vbn nd4_3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ source unit
 XNs1_0 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit, 16 give 480 uA
 XNs2_0 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit, 24 give 720 uA
 XNs1_1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-1 unit
@@ -146,6 +204,6 @@ XNs2_21 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 XNs2_22 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
 XNs2_23 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
 XNbpark vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
-XNbst i1 bst vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ i1 charges the 3 pF of source gates during the boost
+XNbst i1 bst vbn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ i1 charges the 4.5 pF of source gates during the boost
 
 .ends foretune_mirror
