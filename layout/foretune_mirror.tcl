@@ -109,6 +109,13 @@ proc to_rail {dev x edge} {
     rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $edge
 }
 
+# Join the strips of one node of a series string
+# The node is a metal2 bar at its own height, which crosses the strips between without touching them.
+proc link {xs y} {
+    foreach x $xs {v1 $x $y}
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.13}]
+}
+
 # Put a via on a strip
 proc strip_via {dev x} {
     dict with dev {}
@@ -176,6 +183,8 @@ if {[catch {
 
     # Generate the devices
     proto unit_p pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 1 botc 0
+    proto unit_pd pfet_01v8 w 9.25 l 0.9 nf 2 guard 0 topc 1 botc 0
+    proto unit_pb pfet_01v8 w 11 l 0.9 nf 2 guard 0 topc 1 botc 0
     proto unit_p_dummy pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
     proto cascode pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 0 botc 1
     proto cascode_dummy pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 1 botc 0
@@ -185,85 +194,135 @@ if {[catch {
     proto half_p pfet_01v8 w 10 l 0.9 nf 1 guard 0 topc 0 botc 1
     proto vc_diode pfet_01v8 w 2.5 l 0.9 nf 1 guard 0 topc 0 botc 1
     proto park_p pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
-    proto replica pfet_01v8 w 32 l 0.9 nf 8 guard 0 topc 0 botc 1
+    proto replica pfet_01v8 w 32 l 0.9 nf 16 guard 0 topc 0 botc 1
     proto replica_vc pfet_01v8 w 20 l 0.9 nf 1 guard 0 topc 0 botc 1
     proto park_n nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0
-    proto sink_rep nfet_01v8 w 4 l 1 nf 1 guard 0 topc 1 botc 0
+    proto sink_rep nfet_01v8 w 8 l 1 nf 1 guard 0 topc 1 botc 0
     proto sink_repc nfet_01v8 w 3 l 1 nf 1 guard 0 topc 1 botc 0
     proto switch nfet_01v8 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
-    proto boost nfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 1 botc 0
+    proto boost nfet_01v8 w 3 l 0.15 nf 1 guard 0 topc 1 botc 0
     proto cap_vc cap_mim_m3_1 w 24 l 24 wmin 24 lmin 24
-    proto cap_td cap_mim_m3_1 w 12 l 12 wmin 12 lmin 12
+    proto cap_td cap_mim_m3_1 w 16 l 16 wmin 16 lmin 16
     proto res_td res_high_po_0p35 w 0.35 l 60
 
     # Set the floorplan
+    # The unit rail sits 7.2 um below the unit centre, so that the 11 um ib fingers clear its taps.
     set x0 2.0
     set pitch 3.4
     set y_unit 13.0
     set y_cascode 25.0
     set y_source -2.5
     set rail_n [expr {$y_source - 6.1}]
-    set rail_unit [expr {$y_unit - 6.2}]
+    set rail_unit [expr {$y_unit - 7.2}]
     set rail_cascode [expr {$y_cascode + 5.4}]
-    set tracks {i1 vbn iref vc nk en enb enk td tdb bstb bst rep repc vdd}
+    set tracks {i1 nk vbn iref vc en enb enk td tdb bstb bst rep repc vdd}
     foreach net $tracks {set track($net) [expr {32.2 + 0.8 * [lsearch $tracks $net]}]}
 
-    # Space i1 from its neighbour
+    # Space i1 and x1 from their neighbours
     # Every femtofarad on i1 loads the resonator, so its track keeps an empty one beside it.
+    # x1 runs the whole unit row, so it too keeps an empty track between it and ib.
     set track(i1) 31.4
     set track(x1) 19.2
-    set track(ib) 20.0
+    set track(ib) 20.8
+    set track(xd) 21.6
     set track(s1) 3.65
     set track(s2) 4.45
     proc col {c} {expr {$::x0 + $::pitch * $c}}
 
     # Order the PMOS units
-    set units [list dummy {*}[lrepeat 8 i1] id in ib {*}[lrepeat 9 i1] dummy]
+    # The input unit is the centre. Outwards on each side come an id string, two i1 units, an ib
+    # string, two i1 units and the same again, so that every branch is mirrored about the input.
+    # Each string has its output unit 4 inside and its vdd unit 1 outside. The 17th i1 unit sits
+    # right of the input and a dummy mirrors it, which puts the i1 centroid 0.2 um right of centre.
+    set id {id4 id3 id2 id1}
+    set ib {ib4 ib3 ib2 ib1}
+    set side [list {*}$id i1 i1 {*}$ib i1 i1 {*}$id i1 i1 {*}$ib i1 i1]
+    set units [list dummy {*}[lreverse [list dummy {*}$side]] in i1 {*}$side dummy]
+    set centre [lsearch $units in]
+    set last [expr {[llength $units] - 1}]
+    set end [col $last]
 
     # Draw the PMOS units
-    # Dummies sit 0.36 um low, which lines their diffusion up with the units'
-    # although their gate pads are on the other side.
-    puts "foretune_mirror: drawing 20 PMOS units and their cascodes"
-    set count 0
-    for {set c 0} {$c < [llength $units]} {incr c} {
+    # Units line up at their gate pads, so the wider ib units reach further down. Dummies sit
+    # 0.36 um low, which lines their diffusion up with the i1 units' although their gate pads
+    # are on the other side. A string's inner nodes join on two heights in the middle of the row.
+    puts "foretune_mirror: drawing 50 PMOS units in one row"
+    set jog(1) [expr {$y_unit - 1.0}]
+    set jog(2) [expr {$y_unit - 3.0}]
+    set jog(3) $jog(1)
+    array set drawn {i1 0 id 0 ib 0}
+    for {set c 0} {$c <= $last} {incr c} {
         set kind [lindex $units $c]
         set x [col $c]
         if {$kind eq "dummy"} {
             mos mirror_dummy_unit$c unit_p_dummy $x [expr {$y_unit - 0.36}]
             rect m1 [expr {$x - 1.305}] [expr {$rail_unit + 0.4}] [expr {$x + 1.305}] [expr {$y_unit - 4.9}]
-        } else {
-            set name [dict get {i1 XPm1_ id XPmd in XPmin ib XPmb} $kind]
-            if {$kind eq "i1"} {append name [incr count]}
+            continue
+        }
+
+        # Take an i1 unit to x1, whose cascodes sit in one bank, and keep the input for its cascode
+        if {$kind in {i1 in}} {
+            set name [expr {$kind eq "i1" ? "XPm1_[incr drawn(i1)]" : "XPmin"}]
             set unit [mos $name unit_p $x $y_unit]
             foreach strip [dict get $unit strips] role {source drain source} {
                 if {$role eq "source"} {to_rail $unit $strip [expr {$rail_unit + 0.4}]}
             }
             set y [strip_via $unit $x]
-        }
-
-        # Fill the ends and the ib site with dummy cascodes
-        if {$kind in {dummy ib}} {
-            mos mirror_dummy_cascode$c cascode_dummy [expr {$x + 0.255}] [expr {$y_cascode + 0.36}]
-            rect m1 [expr {$x + 0.255 - 0.37}] [expr {$y_cascode + 4.0}] [expr {$x + 0.255 + 0.37}] [expr {$rail_cascode - 0.4}]
-            if {$kind eq "ib"} {
-                rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track(ib)
-                v2 $x $track(ib)
+            if {$kind eq "in"} {
+                set y_in $y
+                continue
             }
-            continue
-        }
-
-        # Take an i1 unit to x1, whose cascodes sit in one bank
-        if {$kind eq "i1"} {
             rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track(x1)
             v2 $x $track(x1)
+            lappend taps(x1) $x
             continue
         }
 
-        # Stack the cascode on the unit
+        # Chain a string unit: unit 1 takes vdd, unit 4 gives the branch output
+        set branch [string range $kind 0 1]
+        set k [string index $kind 2]
+        set s [expr {([incr drawn($branch)] + 3) / 4}]
+        set key [dict get {id unit_pd ib unit_pb} $branch]
+        set w [dict get [lindex $geometry($key) 1] w]
+        set unit [mos [dict get {id XPmd ib XPmb} $branch]${s}_$k $key $x [expr {$y_unit + 5.0 - $w / 2.0}]]
+        lassign [dict get $unit strips] left drain right
+        if {$k == 1} {
+            to_rail $unit $left [expr {$rail_unit + 0.4}]
+            to_rail $unit $right [expr {$rail_unit + 0.4}]
+        } else {
+            lappend node($branch$s,[expr {$k - 1}]) $left $right
+        }
+        if {$k < 4} {
+            lappend node($branch$s,$k) $drain
+            continue
+        }
+        set net [dict get {id xd ib ib} $branch]
+        set y [strip_via $unit $drain]
+        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track($net)
+        v2 $x $track($net)
+        lappend taps($net) $x
+    }
+    foreach {key xs} [array get node] {link $xs $jog([lindex [split $key ,] 1])}
+
+    # Draw the cascodes over the centre
+    # The id and input cascodes stand on their own units' columns, between dummy cascodes.
+    foreach {c kind} [list 0 dummy [expr {$centre - 2}] dummy [expr {$centre - 1}] id $centre in [expr {$centre + 1}] dummy $last dummy] {
+        set x [col $c]
+        if {$kind eq "dummy"} {
+            mos mirror_dummy_cascode$c cascode_dummy [expr {$x + 0.255}] [expr {$y_cascode + 0.36}]
+            rect m1 [expr {$x + 0.255 - 0.37}] [expr {$y_cascode + 4.0}] [expr {$x + 0.255 + 0.37}] [expr {$rail_cascode - 0.4}]
+            continue
+        }
         set name [dict get {id XPcd in XPcin} $kind]
         set cascode [mos $name cascode [expr {$x + 0.255}] $y_cascode]
         set source [strip_via $cascode $x]
-        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $source
+        if {$kind eq "in"} {
+            rect m2 [expr {$x - 0.13}] $y_in [expr {$x + 0.13}] $source
+        } else {
+            rect m2 [expr {$x - 0.13}] $track(xd) [expr {$x + 0.13}] $source
+            v2 $x $track(xd)
+            lappend taps(xd) $x
+        }
         set out [dict get {id vbn in iref} $kind]
         set drain [expr {$x + 0.51}]
         set y_out [expr {[dict get $cascode d2] - 0.3}]
@@ -272,12 +331,11 @@ if {[catch {
         v2 $drain $track($out)
         lappend taps($out) $drain
     }
-    set last [expr {[llength $units] - 1}]
 
     # Draw the i1 cascode bank
     # The 17 cascodes are one device of shared stripes beside the end dummy, which halves
     # their drain junction and keeps the i1 trunk short. Sources run down to x1, drains up to i1.
-    set bank_right [expr {[col $last] - 1.0}]
+    set bank_right [expr {$end - 1.0}]
     set bank_x [expr {$bank_right - 8.5 * 0.51}]
     set bank [mos XPc1 cascode_bank $bank_x $y_cascode]
     set role x1
@@ -286,6 +344,7 @@ if {[catch {
             set source [strip_via $bank $strip]
             rect m2 [expr {$strip - 0.13}] $track(x1) [expr {$strip + 0.13}] $source
             v2 $strip $track(x1)
+            lappend taps(x1) $strip
             set role i1
         } else {
             set y_out [expr {[dict get $bank d2] - 0.3}]
@@ -316,80 +375,103 @@ if {[catch {
     rect m1 -1.7 $pad_unit [expr {[col [expr {$last - 1}]] + 1.025}] [expr {$pad_unit + 0.375}]
     set pad_cascode [expr {$y_cascode - 3.82 - 0.205}]
     set gate_bottom [expr {$y_cascode - 4.32}]
-    rect m1 [expr {[col 9] + 0.1}] [expr {$pad_cascode - 0.375}] [expr {$bank_left - 0.4}] $pad_cascode
+    rect m1 [expr {[col [expr {$centre - 1}]] + 0.1}] [expr {$pad_cascode - 0.375}] [expr {$bank_left - 0.4}] $pad_cascode
     rect m1 [expr {$bank_left - 0.4}] [expr {$gate_bottom - 0.115}] [expr {$bank_right + 0.4}] [expr {$gate_bottom + 0.115}]
-    rect m1 [expr {$bank_right + 0.4}] [expr {$pad_cascode - 0.375}] 77.2 $pad_cascode
+    rect m1 [expr {$bank_right + 0.4}] [expr {$pad_cascode - 0.375}] [expr {$end + 3.8}] $pad_cascode
 
     # Draw the PMOS well and rails
-    rect nwell [expr {[col 0] - 2.6}] [expr {$rail_unit - 0.6}] [expr {[col $last] + 2.8}] [expr {$rail_cascode + 0.6}]
-    rail n [expr {[col 0] - 2.4}] [expr {[col $last] + 2.6}] $rail_unit
-    rail n [expr {[col 0] - 2.4}] [expr {[col $last] + 2.6}] $rail_cascode
-    rect m1 [expr {[col $last] + 2.6}] [expr {$rail_cascode - 0.4}] 78.3 [expr {$rail_cascode + 0.4}]
+    rect nwell [expr {[col 0] - 2.6}] [expr {$rail_unit - 0.6}] [expr {$end + 2.8}] [expr {$rail_cascode + 0.6}]
+    rail n [expr {[col 0] - 2.4}] [expr {$end + 2.6}] $rail_unit
+    rail n [expr {[col 0] - 2.4}] [expr {$end + 2.6}] $rail_cascode
+    rect m1 [expr {$end + 2.6}] [expr {$rail_cascode - 0.4}] [expr {$end + 4.9}] [expr {$rail_cascode + 0.4}]
 
-    # Run x1 and ib between the rows
-    rect m3 [expr {[col 1] - 0.25}] [expr {$track(x1) - 0.25}] [expr {$bank_right + 0.25}] [expr {$track(x1) + 0.25}]
-    rect m3 [expr {[col 11] - 0.25}] [expr {$track(ib) - 0.25}] 79.5 [expr {$track(ib) + 0.25}]
+    # Run x1, ib and xd between the rows
+    # ib ends at its outermost string, short of the cascode bank, and has its pin there.
+    foreach net {x1 ib xd} {
+        set ends [lsort -real $taps($net)]
+        rect m3 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $ends end] + 0.25}] [expr {$track($net) + 0.25}]
+    }
 
     # Strap the PMOS rails to vdd
-    set strap [expr {[col $last] + 1.9}]
+    set strap [expr {$end + 1.9}]
     rect m2 [expr {$strap - 0.2}] $rail_unit [expr {$strap + 0.2}] $rail_cascode
     v1 $strap $rail_unit 0.4 0.4
     v1 $strap $rail_cascode 0.4 0.4
-    v1 78.0 $rail_cascode 0.32 0.32
-    drop vdd 78.0 $rail_cascode
+    v1 [expr {$end + 4.6}] $rail_cascode 0.32 0.32
+    drop vdd [expr {$end + 4.6}] $rail_cascode
 
     # Take iref and vc to their tracks
     v1 -1.5 [expr {$pad_unit + 0.19}]
     rect m2 -1.6 [expr {$pad_unit + 0.19}] -1.4 $track(iref)
     v2 -1.5 $track(iref)
     lappend taps(iref) -1.7
-    v1 77.0 [expr {$pad_cascode - 0.19}]
-    drop vc 77.0 [expr {$pad_cascode - 0.19}]
+    v1 [expr {$end + 3.6}] [expr {$pad_cascode - 0.19}]
+    drop vc [expr {$end + 3.6}] [expr {$pad_cascode - 0.19}]
 
     # Order the NMOS sources
-    # The diode is in the middle, and 2 stage-1 then 3 stage-2 units repeat outwards on both sides.
-    set side {}
-    for {set k 0} {$k < 4} {incr k} {lappend side s1 s1 s2 s2 s2}
-    set sources [list dummy {*}[lreverse $side] diode {*}$side dummy]
+    # Outwards on each side come a group of 2 stage-1 and 3 stage-2 units, a diode string, the
+    # group twice, a diode string and the group once more, mirrored about the row centre.
+    # Each diode string has its diode unit 4 inside and its vss unit 1 outside.
+    set group {s1 s1 s2 s2 s2}
+    set side [list {*}$group nd4 nd3 nd2 nd1 {*}$group {*}$group nd4 nd3 nd2 nd1 {*}$group]
+    set sources [list dummy {*}[lreverse $side] {*}$side dummy]
+    set last_n [expr {[llength $sources] - 1}]
+    set right [expr {[col $last_n] + 3.0}]
 
     # Draw the NMOS sources
-    puts "foretune_mirror: drawing 41 NMOS source units"
-    array set counts {s1 0 s2 0}
-    for {set c 0} {$c < [llength $sources]} {incr c} {
+    # Every unit has its source on the left strip, so current runs one way through the row. A
+    # diode string's inner nodes join on two heights in the lower half of the row.
+    puts "foretune_mirror: drawing 56 NMOS source units in one row"
+    set njog(1) [expr {$y_source - 1.0}]
+    set njog(2) [expr {$y_source - 3.0}]
+    set njog(3) $njog(1)
+    array set counts {s1 0 s2 0 nd 0}
+    for {set c 0} {$c <= $last_n} {incr c} {
         set kind [lindex $sources $c]
         set x [col $c]
         if {$kind eq "dummy"} {
             set dummy [mos mirror_dummy_source$c unit_n_dummy $x [expr {$y_source - 0.31}]]
-            lassign [dict get $dummy strips] left right
-            rect m1 [expr {$left - 0.115}] [expr {$rail_n + 0.4}] [expr {$right + 0.115}] [expr {[dict get $dummy d1] + 0.355}]
+            lassign [dict get $dummy strips] left right_strip
+            rect m1 [expr {$left - 0.115}] [expr {$rail_n + 0.4}] [expr {$right_strip + 0.115}] [expr {[dict get $dummy d1] + 0.355}]
             continue
         }
-        if {$kind eq "diode"} {
-            set unit [mos XNd unit_n $x $y_source]
-        } else {
-            set unit [mos XN${kind}_$counts($kind) unit_n $x $y_source]
-            incr counts($kind)
+
+        # Chain a diode unit: unit 1 takes vss, unit 4 is the diode on vbn
+        if {[string match nd* $kind]} {
+            set k [string index $kind 2]
+            set s [expr {([incr counts(nd)] + 3) / 4}]
+            set unit [mos XNd${s}_$k unit_n $x $y_source]
+            lassign [dict get $unit strips] source drain
+            if {$k == 1} {
+                to_rail $unit $source [expr {$rail_n + 0.4}]
+            } else {
+                lappend nnode(nd$s,[expr {$k - 1}]) $source
+            }
+            if {$k == 4} {
+                diode $unit $drain
+            } else {
+                lappend nnode(nd$s,$k) $drain
+            }
+            continue
         }
 
-        # Run the left strip to the rail and the right one to its track
+        # Run a sink's left strip to the rail and the right one to its track
+        set unit [mos XN${kind}_$counts($kind) unit_n $x $y_source]
+        incr counts($kind)
         lassign [dict get $unit strips] source drain
         to_rail $unit $source [expr {$rail_n + 0.4}]
-        if {$kind eq "diode"} {
-            diode $unit $drain
-        } else {
-            set y [strip_via $unit $drain]
-            rect m2 [expr {$drain - 0.13}] $y [expr {$drain + 0.13}] $track($kind)
-            v2 $drain $track($kind)
-        }
+        set y [strip_via $unit $drain]
+        rect m2 [expr {$drain - 0.13}] $y [expr {$drain + 0.13}] $track($kind)
+        v2 $drain $track($kind)
     }
-    set last_n [expr {[llength $sources] - 1}]
+    foreach {key xs} [array get nnode] {link $xs $njog([lindex [split $key ,] 1])}
 
     # Join the gates, run s1 and s2
     rect m1 -3.2 2.505 [expr {[col [expr {$last_n - 1}]] + 1.125}] 2.9
     foreach net {s1 s2} {
         rect m3 -0.5 [expr {$track($net) - 0.25}] [expr {[col [expr {$last_n - 1}]] + 0.9}] [expr {$track($net) + 0.25}]
     }
-    rail p -0.5 147.8 $rail_n
+    rail p -0.5 $right $rail_n
 
     # Bring vbn down to the source gates
     v3 -3.0 $track(vbn)
@@ -400,14 +482,30 @@ if {[catch {
     rect m3 -3.25 2.45 -2.75 2.95
     v1 -3.0 2.7 0.32 0.32
 
-    # Draw the bias and boost NMOS
+    # Draw the i1 boost switch
+    # XNbst sits at the PMOS row end, beside the cascode bank, so that i1 stays short.
     puts "foretune_mirror: drawing the bias, park and boost devices"
-    set rail_misc 22.0
-    set foot [expr {$rail_misc + 1.0}]
     proc n_at {name key x} {
         lassign $::geometry($key) type args
         mos $name $key $x [expr {$::foot + [dict get $args w] / 2.0 + 0.155}]
     }
+    proc switch_at {name key x left right} {
+        set dev [n_at $name $key $x]
+        lassign [dict get $dev strips] left_x right_x
+        drop $left $left_x [strip_via $dev $left_x]
+        drop $right $right_x [strip_via $dev $right_x]
+        drop bst [expr {$x + 0.75}] [gate_via $dev [expr {$x + 0.75}]]
+    }
+    set rail_boost 22.0
+    set foot [expr {$rail_boost + 1.0}]
+    switch_at XNbst boost [expr {$end + 7.1}] vbn i1
+    rail p [expr {$end + 6.1}] [expr {$end + 10.0}] $rail_boost
+    rect m1 [expr {$end + 10.0}] [expr {$rail_boost - 0.24}] $right [expr {$rail_boost + 0.24}]
+
+    # Draw the bias and boost NMOS
+    # They stand on their own rail above the channel, and their stubs run down into it.
+    set rail_misc 45.0
+    set foot [expr {$rail_misc + 1.0}]
     set edge [expr {$rail_misc + 0.4}]
 
     # Draw Nk and Ns
@@ -440,20 +538,10 @@ if {[catch {
     }
 
     # Draw the boost switches
-    # XNbst sits at the PMOS row end, beside the cascode bank, so that i1 stays short.
-    foreach {name key x left right} {
-        XNsw switch 102.0 iref rep
-        XNsc switch 104.0 vc repc
-        XNbst boost 80.5 vbn i1
-    } {
-        set dev [n_at $name $key $x]
-        lassign [dict get $dev strips] left_x right_x
-        drop $left $left_x [strip_via $dev $left_x]
-        drop $right $right_x [strip_via $dev $right_x]
-        drop bst [expr {$x + 0.75}] [gate_via $dev [expr {$x + 0.75}]]
-    }
+    switch_at XNsw switch 102.0 iref rep
+    switch_at XNsc switch 104.0 vc repc
     rail p 79.5 108.6 $rail_misc
-    rect m1 108.6 [expr {$rail_misc - 0.24}] 147.8 [expr {$rail_misc + 0.24}]
+    rect m1 108.6 [expr {$rail_misc - 0.24}] $right [expr {$rail_misc + 0.24}]
 
     # Place the standard cells
     set x 109.0
@@ -489,7 +577,7 @@ if {[catch {
         lassign $::geometry($key) type args
         mos $name $key $x [expr {$::head - [dict get $args w] / 2.0 - 0.18}]
     }
-    foreach {name key x net} {XPr replica 36.0 rep XPrc replica_vc 43.0 repc} {
+    foreach {name key x net} {XPr replica 31.24 rep XPrc replica_vc 43.0 repc} {
         set dev [p_at $name $key $x]
         set role source
         foreach strip [dict get $dev strips] {
@@ -497,36 +585,37 @@ if {[catch {
             set role [expr {$role eq "source" ? "drain" : "source"}]
         }
         bar $dev
-        set via_x [lindex [dict get $dev strips] [expr {$key eq "replica" ? 5 : 1}]]
+        set via_x [lindex [dict get $dev strips] [expr {$key eq "replica" ? 13 : 1}]]
         drop $net $via_x [gate_via $dev $via_x]
     }
 
     # Draw the replica well and rail
     # Taps run down both sides, because the far end of a finger is otherwise more than 15 um from one (LU.3).
-    rect nwell 29.8 34.6 45.4 [expr {$rail_top + 0.6}]
-    foreach x {30.4 44.6} {
+    rect nwell 20.3 34.6 45.4 [expr {$rail_top + 0.6}]
+    foreach x {20.9 44.6} {
         rect nsd [expr {$x - 0.2}] 35.2 [expr {$x + 0.2}] $rail_top
         rect li [expr {$x - 0.085}] 35.3 [expr {$x + 0.085}] $rail_top
         lappend cuts [list nsc [expr {$x - 0.085}] 35.4 [expr {$x + 0.085}] [expr {$rail_top - 0.3}]]
     }
-    rail n 29.8 45.4 $rail_top
+    rail n 20.3 45.4 $rail_top
     v1 44.6 $rail_top 0.32 0.32
     drop vdd 44.6 $rail_top
 
     # Draw the bias and boost PMOS
+    # Their well stands right of the pulse resistor, clear of the cells.
     set rail_top 61.2
     set head [expr {$rail_top - 1.2}]
     set edge [expr {$rail_top - 0.4}]
-    set well_left 108.6
+    set well_left 150.0
 
     # Draw Pk and Pv
-    set dev [p_at XPk half_p 120.5]
+    set dev [p_at XPk half_p 161.9]
     lassign [dict get $dev strips] source drain
     to_rail $dev $source $edge
     drop nk $drain [strip_via $dev $drain]
     bar $dev
-    drop iref 119.9 [gate_via $dev 119.9]
-    set dev [p_at XPv vc_diode 124.5]
+    drop iref 161.3 [gate_via $dev 161.3]
+    set dev [p_at XPv vc_diode 165.9]
     lassign [dict get $dev strips] source drain
     to_rail $dev $source $edge
     diode $dev $drain
@@ -535,10 +624,10 @@ if {[catch {
 
     # Draw the park devices
     foreach {name x drain gate} {
-        XPrpark 110.0 rep bst
-        XPrcpark 112.0 repc bst
-        XPpark 127.5 iref en
-        XPvpark 129.5 vc en
+        XPrpark 151.4 rep bst
+        XPrcpark 153.4 repc bst
+        XPpark 168.9 iref en
+        XPvpark 170.9 vc en
     } {
         set dev [p_at $name park_p $x]
         lassign [dict get $dev strips] source_x drain_x
@@ -548,10 +637,10 @@ if {[catch {
     }
 
     # Draw the PMOS well and rail
-    rect nwell $well_left 43.2 131.8 [expr {$rail_top + 0.6}]
-    rail n $well_left 131.8 $rail_top
-    v1 131.0 $rail_top 0.32 0.32
-    drop vdd 131.0 $rail_top
+    rect nwell $well_left 43.2 173.2 [expr {$rail_top + 0.6}]
+    rail n $well_left 173.2 $rail_top
+    v1 172.4 $rail_top 0.32 0.32
+    drop vdd 172.4 $rail_top
 
     # Place the vc capacitor
     # The generator centres the plate on the origin and the cap layer 0.73 um left of it, and its abutment
@@ -570,18 +659,19 @@ if {[catch {
     v2 $tie $rail_top
 
     # Place the pulse capacitor
-    set cap_x 138.93
-    set cap_y 14.2
+    # Its bottom plate and every vss rail meet on a strap down the right edge.
+    set cap_x 185.0
+    set cap_y 54.0
     put XCd $proto(cap_td) $cap_x $cap_y
     set plate_x [expr {$cap_x - 0.73}]
     v3 $plate_x $track(td)
     lappend taps(td) $plate_x
-    rect m4 [expr {$plate_x - 0.5}] [expr {$cap_y + 5.0}] [expr {$plate_x + 0.5}] $track(td)
-    rect m3 [expr {$cap_x + 6.93}] [expr {$cap_y - 0.4}] 147.8 [expr {$cap_y + 0.4}]
-    rect m2 147.2 $rail_n 147.8 $rail_misc
-    v1 147.5 $rail_n 0.4 0.4
-    v1 147.5 $rail_misc 0.4 0.4
-    v2 147.5 $cap_y
+    rect m4 [expr {$plate_x - 0.5}] $track(td) [expr {$plate_x + 0.5}] [expr {$cap_y - 7.0}]
+    set strap [expr {$right - 0.3}]
+    rect m3 [expr {$cap_x + 8.93}] [expr {$cap_y - 0.4}] $right [expr {$cap_y + 0.4}]
+    rect m2 [expr {$strap - 0.3}] $rail_n [expr {$strap + 0.3}] $cap_y
+    foreach y [list $rail_n $rail_boost $rail_misc] {v1 $strap $y 0.4 0.4}
+    v2 $strap $cap_y
 
     # Lay the pulse resistor
     put XRd $proto(res_td) 113.0 64.5 90
@@ -605,7 +695,7 @@ if {[catch {
     pin en 3 metal3 [expr {[lindex [lsort -real $taps(en)] 0]}] $track(en)
     pin iref 4 metal3 -1.2 $track(iref)
     pin i1 5 metal3 [expr {[lindex [lsort -real $taps(i1)] 0]}] $track(i1)
-    pin ib 6 metal3 79.2 $track(ib)
+    pin ib 6 metal3 [expr {[lindex [lsort -real $taps(ib)] end]}] $track(ib)
     pin s1 7 metal3 -0.2 $track(s1)
     pin s2 8 metal3 -0.2 $track(s2)
     pin vbn 9 metal3 -2.6 $track(vbn)
