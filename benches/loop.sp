@@ -78,8 +78,17 @@ end
 setplot const
 
 * Mismatch samples judge the steps and the gain only, so they skip the wide sweep
+* They run at tt alone, whose crossings lie from 2.123 to 2.131 GHz with
+* mismatch, so their fine sweep keeps its 0.5 MHz steps over 2.115 to
+* 2.14 GHz only.
+set fine_points = 111
+set fine_start = 2.095e9
+set fine_stop = 2.15e9
 if $sampled > 0.5
   set narrow = 1
+  set fine_points = 51
+  set fine_start = 2.115e9
+  set fine_stop = 2.14e9
 end
 if $narrow > 0.5
   echo wide sweep left out in this run > loop_fine_only.txt
@@ -120,7 +129,7 @@ foreach code 0 1 2 4 8 16 32 33 34 36 40 48 31 63
   * the crossing is found from 1/T, which is nearly straight there. Ten points
   * a decade keep the phase step at the other crossings near 20 degrees,
   * against the 45 that the measurement resolves.
-  ac lin 111 2.095e9 2.15e9
+  ac lin $fine_points $fine_start $fine_stop
   let t = v(fb_out) / v(fb_in)
   let h = v(res) / v(fb_in)
   wrdata loop_fine_{$tag}.txt t h

@@ -200,6 +200,7 @@ if {[catch {
     proto sink_rep nfet_01v8 w 8 l 1 nf 1 guard 0 topc 1 botc 0
     proto sink_repc nfet_01v8 w 3 l 1 nf 1 guard 0 topc 1 botc 0
     proto switch nfet_01v8 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
+    proto switch_iref nfet_01v8 w 12 l 0.15 nf 1 guard 0 topc 1 botc 0
     proto boost nfet_01v8 w 3 l 0.15 nf 1 guard 0 topc 1 botc 0
     proto cap_vc cap_mim_m3_1 w 24 l 24 wmin 24 lmin 24
     proto cap_td cap_mim_m3_1 w 16 l 16 wmin 16 lmin 16
@@ -385,13 +386,6 @@ if {[catch {
     rail n [expr {[col 0] - 2.4}] [expr {$end + 2.6}] $rail_cascode
     rect m1 [expr {$end + 2.6}] [expr {$rail_cascode - 0.4}] [expr {$end + 4.9}] [expr {$rail_cascode + 0.4}]
 
-    # Run x1, ib and xd between the rows
-    # ib ends at its outermost string, short of the cascode bank, and has its pin there.
-    foreach net {x1 ib xd} {
-        set ends [lsort -real $taps($net)]
-        rect m3 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $ends end] + 0.25}] [expr {$track($net) + 0.25}]
-    }
-
     # Strap the PMOS rails to vdd
     set strap [expr {$end + 1.9}]
     rect m2 [expr {$strap - 0.2}] $rail_unit [expr {$strap + 0.2}] $rail_cascode
@@ -482,8 +476,9 @@ if {[catch {
     rect m3 -3.25 2.45 -2.75 2.95
     v1 -3.0 2.7 0.32 0.32
 
-    # Draw the i1 boost switch
-    # XNbst sits at the PMOS row end, beside the cascode bank, so that i1 stays short.
+    # Draw the vbn boost switch
+    # XNbst sits at the PMOS row end, beside the cascode bank, and takes the i1 units'
+    # current from x1, so that none of its junction lands on i1.
     puts "foretune_mirror: drawing the bias, park and boost devices"
     proc n_at {name key x} {
         lassign $::geometry($key) type args
@@ -498,9 +493,16 @@ if {[catch {
     }
     set rail_boost 22.0
     set foot [expr {$rail_boost + 1.0}]
-    switch_at XNbst boost [expr {$end + 7.1}] vbn i1
+    switch_at XNbst boost [expr {$end + 7.1}] vbn x1
     rail p [expr {$end + 6.1}] [expr {$end + 10.0}] $rail_boost
     rect m1 [expr {$end + 10.0}] [expr {$rail_boost - 0.24}] $right [expr {$rail_boost + 0.24}]
+
+    # Run x1, ib and xd between the rows
+    # ib ends at its outermost string, short of the cascode bank, and has its pin there.
+    foreach net {x1 ib xd} {
+        set ends [lsort -real $taps($net)]
+        rect m3 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $ends end] + 0.25}] [expr {$track($net) + 0.25}]
+    }
 
     # Draw the bias and boost NMOS
     # They stand on their own rail above the channel, and their stubs run down into it.
@@ -538,7 +540,7 @@ if {[catch {
     }
 
     # Draw the boost switches
-    switch_at XNsw switch 102.0 iref rep
+    switch_at XNsw switch_iref 102.0 iref rep
     switch_at XNsc switch 104.0 vc repc
     rail p 79.5 108.6 $rail_misc
     rect m1 108.6 [expr {$rail_misc - 0.24}] $right [expr {$rail_misc + 0.24}]

@@ -110,10 +110,11 @@ XPvpark vc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XNkpark nk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
 
 * Start boost
-* Without it the outputs take about 90 ns to settle at tt, 27 C. For 15 to
-* 25 ns after en rises, replica diodes are tied to iref and vc and pulled
-* down hard, so both lines land near their working voltages and the input
-* diode and Pv settle the rest. A supply ramp gives no pulse and needs none.
+* The input diode alone would charge the 7 pF on iref with a time constant
+* near 30 ns. For 15 to 25 ns after en rises, replica diodes are tied to iref
+* and vc and pulled down hard, so both lines land near their working
+* voltages and the input diode and Pv settle the rest. A supply ramp gives
+* no pulse and needs none.
 XRd enk td vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 56 kohm, with Cd sets the pulse
 XCd td vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, long enough to move the 7 pF on iref
 Xtdi td vss vss vdd vdd tdb sky130_fd_sc_hd__inv_1 $ minimum
@@ -135,7 +136,7 @@ XPr13 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.5
 XPr14 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
 XPr15 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
 XPr16 rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ replica diode, unit L
-XNsw rep bst iref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 to 1.2 kohm to the gate line
+XNsw rep bst iref vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.1 to 0.4 kohm, so that the 7 pF on iref follows the replica within the pulse
 XNbs rep bst vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 860 uA at tt, near 32 units of 30 uA
 XPrpark rep bst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the replica node
 XPrc repc repc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight Pv in one, replica of vc
@@ -204,6 +205,6 @@ XNs2_21 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 XNs2_22 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
 XNs2_23 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ stage-2 unit
 XNbpark vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only
-XNbst i1 bst vbn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ i1 charges the 4.5 pF of source gates during the boost
+XNbst x1 bst vbn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the i1 units charge the 4.5 pF of source gates during the boost, from x1 so that the switch keeps its junction off i1
 
 .ends foretune_mirror
