@@ -109,11 +109,11 @@ proc to_rail {dev x edge} {
     rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $edge
 }
 
-# Join the strips of one node of a series string
-# The node is a metal2 bar at its own height, which crosses the strips between without touching them.
-proc link {xs y} {
-    foreach x $xs {v1 $x $y}
-    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.13}]
+# Bridge the facing strips of two neighbours in a series string
+proc bridge {left right dev} {
+    dict with dev {}
+    set mid [expr {($d1 + $d2) / 2}]
+    rect m1 [expr {$left - 0.115}] [expr {$mid - 0.5}] [expr {$right + 0.115}] [expr {$mid + 0.5}]
 }
 
 # Put a via on a strip
@@ -140,8 +140,18 @@ proc drop {net x y} {
     }
     lappend ::stubs [list $net $x $low $high]
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $top
-    v2 $x $top
+    if {$net ni $::metal2_tracks} {v2 $x $top}
     lappend ::taps($net) $x
+}
+
+# Run a metal2 stub over metal2 tracks on metal3
+# It climbs on metal3 from low to high and lands on metal2 at y2.
+proc hop {x y1 low high y2} {
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $low)}] [expr {$x + 0.13}] [expr {max($y1, $low)}]
+    v2 $x $low
+    rect m3 [expr {$x - 0.2}] [expr {min($low, $high)}] [expr {$x + 0.2}] [expr {max($low, $high)}]
+    v2 $x $high
+    rect m2 [expr {$x - 0.13}] [expr {min($high, $y2)}] [expr {$x + 0.13}] [expr {max($high, $y2)}]
 }
 
 # Draw a tapped rail
@@ -183,8 +193,8 @@ if {[catch {
 
     # Generate the devices
     proto unit_p pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 1 botc 0
-    proto unit_pd pfet_01v8 w 9.25 l 0.9 nf 2 guard 0 topc 1 botc 0
-    proto unit_pb pfet_01v8 w 11 l 0.9 nf 2 guard 0 topc 1 botc 0
+    proto unit_pd pfet_01v8 w 18.5 l 0.9 nf 1 guard 0 topc 1 botc 0
+    proto unit_pb pfet_01v8 w 22 l 0.9 nf 1 guard 0 topc 1 botc 0
     proto unit_p_dummy pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
     proto cascode pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 0 botc 1
     proto cascode_dummy pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 1 botc 0
@@ -207,14 +217,22 @@ if {[catch {
     proto res_td res_high_po_0p35 w 0.35 l 60
 
     # Set the floorplan
-    # The unit rail sits 7.2 um below the unit centre, so that the 11 um ib fingers clear its taps.
+    # The units hang below the x1, ib and xd tracks, which fill the room under the cascode gate bar.
+    # The unit rail sits 1.02 um below the 22 um ib units, so that they clear its taps.
+    # Magic couples metal up to 8 um apart. The ends of the string units keep clear of other
+    # nets' tracks, by 6.5 um above the PMOS row, 6 um below it and 8.5 um above the NMOS row,
+    # the distances at which the extraction no longer finds 1 aF between a track and an inner node.
     set x0 2.0
     set pitch 3.4
-    set y_unit 13.0
     set y_cascode 25.0
-    set y_source -2.5
+    set clear_top 6.5
+    set clear_below 6.0
+    set clear_sources 8.5
+    set top [expr {17.45 - $clear_top}]
+    set y_unit [expr {$top - 4.82}]
+    set rail_unit [expr {$top - 22.0 - 1.02}]
+    set y_source [expr {$top - 22.0 - $clear_below - 1.3 - $clear_sources - 4.845}]
     set rail_n [expr {$y_source - 6.1}]
-    set rail_unit [expr {$y_unit - 7.2}]
     set rail_cascode [expr {$y_cascode + 5.4}]
     set tracks {i1 nk vbn iref vc en enb enk td tdb bstb bst rep repc vdd}
     foreach net $tracks {set track($net) [expr {32.2 + 0.8 * [lsearch $tracks $net]}]}
@@ -223,12 +241,12 @@ if {[catch {
     # Every femtofarad on i1 loads the resonator, so its track keeps an empty one beside it.
     # x1 runs the whole unit row, so it too keeps an empty track between it and ib.
     set track(i1) 31.4
-    set track(x1) 19.2
-    set track(ib) 20.8
-    set track(xd) 21.6
-    set track(s1) 3.65
-    set track(s2) 4.45
-    proc col {c} {expr {$::x0 + $::pitch * $c}}
+    set track(x1) [expr {$top + $clear_top + 0.25}]
+    set track(ib) [expr {$track(x1) + 1.6}]
+    set track(xd) [expr {$track(x1) + 2.4}]
+    set track(s2) [expr {$y_source + 4.845 + $clear_sources + 0.25}]
+    set track(s1) [expr {$track(s2) + 0.8}]
+    set metal2_tracks {x1 ib xd s1 s2}
 
     # Order the PMOS units
     # The input unit is the centre. Outwards on each side come an id string, two i1 units, an ib
@@ -241,23 +259,38 @@ if {[catch {
     set units [list dummy {*}[lreverse [list dummy {*}$side]] in i1 {*}$side dummy]
     set centre [lsearch $units in]
     set last [expr {[llength $units] - 1}]
-    set end [col $last]
+
+    # Space the PMOS columns
+    # A string unit takes 2.6 um and a two-finger unit 3.4 um, and a string keeps 2 um more from
+    # the units beside it. Magic still couples a strip to diffusion beyond the strips next to it,
+    # and at these spacings an inner node couples to no strip but its own string's and vdd's. The
+    # row ends at 185 um, where the cascode outputs over the centre miss the stubs of the bias devices.
+    set end 185.0
+    set columns {}
+    set x 0.0
+    foreach kind $units {
+        set half [expr {[string match {i[bd][1-4]} $kind] ? 1.3 : 1.7}]
+        if {[llength $columns]} {set x [expr {$x + $previous + $half + ($half != $previous ? 2.0 : 0)}]}
+        lappend columns $x
+        set previous $half
+    }
+    set columns [lmap x $columns {expr {$x + $end - [lindex $columns end]}}]
+    proc col {c} {lindex $::columns $c}
 
     # Draw the PMOS units
-    # Units line up at their gate pads, so the wider ib units reach further down. Dummies sit
+    # Units line up at their gate pads, so the taller string units reach further down. Dummies sit
     # 0.36 um low, which lines their diffusion up with the i1 units' although their gate pads
-    # are on the other side. A string's inner nodes join on two heights in the middle of the row.
+    # are on the other side.
     puts "foretune_mirror: drawing 50 PMOS units in one row"
-    set jog(1) [expr {$y_unit - 1.0}]
-    set jog(2) [expr {$y_unit - 3.0}]
-    set jog(3) $jog(1)
     array set drawn {i1 0 id 0 ib 0}
+    set chain {}
     for {set c 0} {$c <= $last} {incr c} {
         set kind [lindex $units $c]
         set x [col $c]
         if {$kind eq "dummy"} {
             mos mirror_dummy_unit$c unit_p_dummy $x [expr {$y_unit - 0.36}]
             rect m1 [expr {$x - 1.305}] [expr {$rail_unit + 0.4}] [expr {$x + 1.305}] [expr {$y_unit - 4.9}]
+            set chain {}
             continue
         }
 
@@ -269,46 +302,43 @@ if {[catch {
                 if {$role eq "source"} {to_rail $unit $strip [expr {$rail_unit + 0.4}]}
             }
             set y [strip_via $unit $x]
+            set chain {}
             if {$kind eq "in"} {
                 set y_in $y
                 continue
             }
             rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track(x1)
-            v2 $x $track(x1)
             lappend taps(x1) $x
             continue
         }
 
         # Chain a string unit: unit 1 takes vdd, unit 4 gives the branch output
+        # Sources face the row end, so the strips that meet inside a string stand side by side.
         set branch [string range $kind 0 1]
         set k [string index $kind 2]
         set s [expr {([incr drawn($branch)] + 3) / 4}]
         set key [dict get {id unit_pd ib unit_pb} $branch]
         set w [dict get [lindex $geometry($key) 1] w]
         set unit [mos [dict get {id XPmd ib XPmb} $branch]${s}_$k $key $x [expr {$y_unit + 5.0 - $w / 2.0}]]
-        lassign [dict get $unit strips] left drain right
-        if {$k == 1} {
-            to_rail $unit $left [expr {$rail_unit + 0.4}]
-            to_rail $unit $right [expr {$rail_unit + 0.4}]
-        } else {
-            lappend node($branch$s,[expr {$k - 1}]) $left $right
-        }
-        if {$k < 4} {
-            lappend node($branch$s,$k) $drain
-            continue
-        }
+        lassign [dict get $unit strips] left right
+        lassign [expr {$c < $centre ? [list $left $right] : [list $right $left]}] source drain
+        if {$chain eq "$branch$s"} {bridge $previous_right $left $unit}
+        set chain $branch$s
+        set previous_right $right
+        if {$k == 1} {to_rail $unit $source [expr {$rail_unit + 0.4}]}
+        if {$k < 4} continue
         set net [dict get {id xd ib ib} $branch]
-        set y [strip_via $unit $drain]
-        rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $track($net)
-        v2 $x $track($net)
-        lappend taps($net) $x
+        hop $drain [strip_via $unit $drain] [expr {$track(x1) - 0.65}] $track($net) $track($net)
+        lappend taps($net) $drain
     }
-    foreach {key xs} [array get node] {link $xs $jog([lindex [split $key ,] 1])}
 
     # Draw the cascodes over the centre
-    # The id and input cascodes stand on their own units' columns, between dummy cascodes.
-    foreach {c kind} [list 0 dummy [expr {$centre - 2}] dummy [expr {$centre - 1}] id $centre in [expr {$centre + 1}] dummy $last dummy] {
-        set x [col $c]
+    # The id and input cascodes stand at the unit pitch over the input and the dummy left of it,
+    # between dummy cascodes.
+    set middle [col $centre]
+    set c 0
+    foreach {x kind} [list [col 0] dummy [expr {$middle - 2 * $pitch}] dummy [expr {$middle - $pitch}] id $middle in [expr {$middle + $pitch}] dummy $end dummy] {
+        incr c
         if {$kind eq "dummy"} {
             mos mirror_dummy_cascode$c cascode_dummy [expr {$x + 0.255}] [expr {$y_cascode + 0.36}]
             rect m1 [expr {$x + 0.255 - 0.37}] [expr {$y_cascode + 4.0}] [expr {$x + 0.255 + 0.37}] [expr {$rail_cascode - 0.4}]
@@ -318,19 +348,16 @@ if {[catch {
         set cascode [mos $name cascode [expr {$x + 0.255}] $y_cascode]
         set source [strip_via $cascode $x]
         if {$kind eq "in"} {
-            rect m2 [expr {$x - 0.13}] $y_in [expr {$x + 0.13}] $source
+            hop $x $y_in [expr {$track(x1) - 0.65}] [expr {$track(xd) + 0.65}] $source
         } else {
             rect m2 [expr {$x - 0.13}] $track(xd) [expr {$x + 0.13}] $source
-            v2 $x $track(xd)
             lappend taps(xd) $x
         }
         set out [dict get {id vbn in iref} $kind]
         set drain [expr {$x + 0.51}]
         set y_out [expr {[dict get $cascode d2] - 0.3}]
         v1 $drain $y_out
-        rect m2 [expr {$drain - 0.13}] $y_out [expr {$drain + 0.13}] $track($out)
-        v2 $drain $track($out)
-        lappend taps($out) $drain
+        drop $out $drain $y_out
     }
 
     # Draw the i1 cascode bank
@@ -344,7 +371,6 @@ if {[catch {
         if {$role eq "x1"} {
             set source [strip_via $bank $strip]
             rect m2 [expr {$strip - 0.13}] $track(x1) [expr {$strip + 0.13}] $source
-            v2 $strip $track(x1)
             lappend taps(x1) $strip
             set role i1
         } else {
@@ -373,7 +399,7 @@ if {[catch {
     # Join the unit and cascode gates
     # Contacts on both sides centre the bank's diffusion, so the cascode bar steps down 0.18 um across it.
     set pad_unit [expr {$y_unit + 4.82 + 0.205}]
-    rect m1 -1.7 $pad_unit [expr {[col [expr {$last - 1}]] + 1.025}] [expr {$pad_unit + 0.375}]
+    rect m1 [expr {[col 0] - 3.7}] $pad_unit [expr {[col [expr {$last - 1}]] + 1.025}] [expr {$pad_unit + 0.375}]
     set pad_cascode [expr {$y_cascode - 3.82 - 0.205}]
     set gate_bottom [expr {$y_cascode - 4.32}]
     rect m1 [expr {[col [expr {$centre - 1}]] + 0.1}] [expr {$pad_cascode - 0.375}] [expr {$bank_left - 0.4}] $pad_cascode
@@ -381,24 +407,31 @@ if {[catch {
     rect m1 [expr {$bank_right + 0.4}] [expr {$pad_cascode - 0.375}] [expr {$end + 3.8}] $pad_cascode
 
     # Draw the PMOS well and rails
+    # A second unit rail runs 2 um above the units, because the top of a string unit is more
+    # than 15 um from the rail below it (LU.3).
+    set rail_over [expr {$top + 2.0}]
     rect nwell [expr {[col 0] - 2.6}] [expr {$rail_unit - 0.6}] [expr {$end + 2.8}] [expr {$rail_cascode + 0.6}]
-    rail n [expr {[col 0] - 2.4}] [expr {$end + 2.6}] $rail_unit
-    rail n [expr {[col 0] - 2.4}] [expr {$end + 2.6}] $rail_cascode
+    foreach y [list $rail_unit $rail_over $rail_cascode] {
+        rail n [expr {[col 0] - 2.4}] [expr {$end + 2.6}] $y
+    }
     rect m1 [expr {$end + 2.6}] [expr {$rail_cascode - 0.4}] [expr {$end + 4.9}] [expr {$rail_cascode + 0.4}]
 
-    # Strap the PMOS rails to vdd
+    # Strap the PMOS rails to vdd on metal3, over the x1 track
     set strap [expr {$end + 1.9}]
-    rect m2 [expr {$strap - 0.2}] $rail_unit [expr {$strap + 0.2}] $rail_cascode
-    v1 $strap $rail_unit 0.4 0.4
-    v1 $strap $rail_cascode 0.4 0.4
+    rect m3 [expr {$strap - 0.2}] $rail_unit [expr {$strap + 0.2}] $rail_cascode
+    foreach y [list $rail_unit $rail_over $rail_cascode] {
+        v1 $strap $y 0.4 0.4
+        v2 $strap $y
+    }
     v1 [expr {$end + 4.6}] $rail_cascode 0.32 0.32
     drop vdd [expr {$end + 4.6}] $rail_cascode
 
     # Take iref and vc to their tracks
-    v1 -1.5 [expr {$pad_unit + 0.19}]
-    rect m2 -1.6 [expr {$pad_unit + 0.19}] -1.4 $track(iref)
-    v2 -1.5 $track(iref)
-    lappend taps(iref) -1.7
+    set x [expr {[col 0] - 3.5}]
+    v1 $x [expr {$pad_unit + 0.19}]
+    rect m2 [expr {$x - 0.1}] [expr {$pad_unit + 0.19}] [expr {$x + 0.1}] $track(iref)
+    v2 $x $track(iref)
+    lappend taps(iref) $x
     v1 [expr {$end + 3.6}] [expr {$pad_cascode - 0.19}]
     drop vc [expr {$end + 3.6}] [expr {$pad_cascode - 0.19}]
 
@@ -410,19 +443,19 @@ if {[catch {
     set side [list {*}$group nd4 nd3 nd2 nd1 {*}$group {*}$group nd4 nd3 nd2 nd1 {*}$group]
     set sources [list dummy {*}[lreverse $side] {*}$side dummy]
     set last_n [expr {[llength $sources] - 1}]
-    set right [expr {[col $last_n] + 3.0}]
+    proc source_col {c} {expr {$::x0 + $::pitch * $c}}
+    set right [expr {[source_col $last_n] + 3.0}]
 
     # Draw the NMOS sources
-    # Every unit has its source on the left strip, so current runs one way through the row. A
-    # diode string's inner nodes join on two heights in the lower half of the row.
+    # Every sink has its source on the left strip, so current runs one way through them. Diode
+    # units face the row end with their sources instead, mirrored like the strings of the PMOS
+    # row, so that the strips that meet inside a string stand side by side.
     puts "foretune_mirror: drawing 56 NMOS source units in one row"
-    set njog(1) [expr {$y_source - 1.0}]
-    set njog(2) [expr {$y_source - 3.0}]
-    set njog(3) $njog(1)
     array set counts {s1 0 s2 0 nd 0}
+    set chain {}
     for {set c 0} {$c <= $last_n} {incr c} {
         set kind [lindex $sources $c]
-        set x [col $c]
+        set x [source_col $c]
         if {$kind eq "dummy"} {
             set dummy [mos mirror_dummy_source$c unit_n_dummy $x [expr {$y_source - 0.31}]]
             lassign [dict get $dummy strips] left right_strip
@@ -435,46 +468,49 @@ if {[catch {
             set k [string index $kind 2]
             set s [expr {([incr counts(nd)] + 3) / 4}]
             set unit [mos XNd${s}_$k unit_n $x $y_source]
-            lassign [dict get $unit strips] source drain
-            if {$k == 1} {
-                to_rail $unit $source [expr {$rail_n + 0.4}]
-            } else {
-                lappend nnode(nd$s,[expr {$k - 1}]) $source
-            }
-            if {$k == 4} {
-                diode $unit $drain
-            } else {
-                lappend nnode(nd$s,$k) $drain
-            }
+            lassign [dict get $unit strips] left right_strip
+            lassign [expr {2 * $c < $last_n ? [list $left $right_strip] : [list $right_strip $left]}] source drain
+            if {$chain eq "nd$s"} {bridge $previous_right $left $unit}
+            set chain nd$s
+            set previous_right $right_strip
+            if {$k == 1} {to_rail $unit $source [expr {$rail_n + 0.4}]}
+            if {$k == 4} {diode $unit $drain}
             continue
         }
 
         # Run a sink's left strip to the rail and the right one to its track
+        set chain {}
         set unit [mos XN${kind}_$counts($kind) unit_n $x $y_source]
         incr counts($kind)
         lassign [dict get $unit strips] source drain
         to_rail $unit $source [expr {$rail_n + 0.4}]
         set y [strip_via $unit $drain]
-        rect m2 [expr {$drain - 0.13}] $y [expr {$drain + 0.13}] $track($kind)
-        v2 $drain $track($kind)
+        if {$kind eq "s2"} {
+            rect m2 [expr {$drain - 0.13}] $y [expr {$drain + 0.13}] $track(s2)
+        } else {
+            hop $drain $y [expr {$track(s2) - 0.65}] $track(s1) $track(s1)
+        }
     }
-    foreach {key xs} [array get nnode] {link $xs $njog([lindex [split $key ,] 1])}
 
     # Join the gates, run s1 and s2
-    rect m1 -3.2 2.505 [expr {[col [expr {$last_n - 1}]] + 1.125}] 2.9
+    set pad_source [expr {$y_source + 5.005}]
+    rect m1 -3.2 $pad_source [expr {[source_col [expr {$last_n - 1}]] + 1.125}] [expr {$pad_source + 0.395}]
     foreach net {s1 s2} {
-        rect m3 -0.5 [expr {$track($net) - 0.25}] [expr {[col [expr {$last_n - 1}]] + 0.9}] [expr {$track($net) + 0.25}]
+        rect m2 -0.5 [expr {$track($net) - 0.25}] [expr {[source_col [expr {$last_n - 1}]] + 0.9}] [expr {$track($net) + 0.25}]
+        v2 -0.2 $track($net)
+        rect m3 -0.45 [expr {$track($net) - 0.25}] 0.05 [expr {$track($net) + 0.25}]
     }
     rail p -0.5 $right $rail_n
 
     # Bring vbn down to the source gates
     v3 -3.0 $track(vbn)
     lappend taps(vbn) -3.2
-    rect m4 -3.25 2.7 -2.75 $track(vbn)
-    v3 -3.0 2.7
-    v2 -3.0 2.7
-    rect m3 -3.25 2.45 -2.75 2.95
-    v1 -3.0 2.7 0.32 0.32
+    set y [expr {$pad_source + 0.195}]
+    rect m4 -3.25 $y -2.75 $track(vbn)
+    v3 -3.0 $y
+    v2 -3.0 $y
+    rect m3 -3.25 [expr {$y - 0.25}] -2.75 [expr {$y + 0.25}]
+    v1 -3.0 $y 0.32 0.32
 
     # Draw the vbn boost switch
     # XNbst sits at the PMOS row end, beside the cascode bank, and takes the i1 units'
@@ -501,7 +537,7 @@ if {[catch {
     # ib ends at its outermost string, short of the cascode bank, and has its pin there.
     foreach net {x1 ib xd} {
         set ends [lsort -real $taps($net)]
-        rect m3 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $ends end] + 0.25}] [expr {$track($net) + 0.25}]
+        rect m2 [expr {[lindex $ends 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $ends end] + 0.25}] [expr {$track($net) + 0.25}]
     }
 
     # Draw the bias and boost NMOS
@@ -692,12 +728,12 @@ if {[catch {
     foreach item $cuts {rect {*}$item}
 
     # Label the ports in order
-    pin vdd 1 metal1 0.5 $rail_unit
+    pin vdd 1 metal1 [expr {[col 0] - 2.0}] $rail_unit
     pin vss 2 metal1 0.5 $rail_n
     pin en 3 metal3 [expr {[lindex [lsort -real $taps(en)] 0]}] $track(en)
     pin iref 4 metal3 -1.2 $track(iref)
     pin i1 5 metal3 [expr {[lindex [lsort -real $taps(i1)] 0]}] $track(i1)
-    pin ib 6 metal3 [expr {[lindex [lsort -real $taps(ib)] end]}] $track(ib)
+    pin ib 6 metal3 [lindex [lsort -real $taps(ib)] end] $track(ib)
     pin s1 7 metal3 -0.2 $track(s1)
     pin s2 8 metal3 -0.2 $track(s2)
     pin vbn 9 metal3 -2.6 $track(vbn)
