@@ -168,7 +168,7 @@ Temperature compensation
 The lookup table is calibrated on the model. Every code is simulated at 0 and 85 C, each of
 the 32 entries takes the code nearest the channel at its centre temperature, and the channel
 is the centre of the band that the bank reaches at both ends of the range. With the typical
-fit the channel is 2126.417 MHz, and the compensated carrier stays within 56 ppm of it from
+fit the channel is 2126.478 MHz, and the compensated carrier stays within 56 ppm of it from
 0 to 85 C: half the largest step (30 ppm) and the drift across half an entry (26 ppm). The
 plot and the records page (``carrier_records.rst``, every whole degree from 0 to 85 C) come
 from ``make records``, which runs the model. Your table must be calibrated on the part
@@ -249,7 +249,10 @@ not part of the drawn core.
 
 The bank is an 8 by 8 common-centroid array of the 63 units and one dummy inside a ring of
 dummies. The mirror's PMOS units, their cascodes and the NMOS stage sources are
-interdigitated with dummies at the row ends.
+interdigitated with dummies at the row ends. The branch that feeds the NMOS diode, the diode
+itself and the ``ib`` branch are each four series strings of four units, placed among the
+other units and mirrored about the row centre, so that no pair of bias branches rests on a
+single device.
 
 Using the Verilog-A model
 -------------------------
@@ -282,8 +285,9 @@ which writes ``build/model/foretune.osdi``. A closed oscillator at code 32 looks
 
 The model's nodes have no DC level: ``res`` sits at 0 V instead of the 0.9 V of the
 transistors, so you should read the carrier, not its DC. This deck oscillated at
-2.126454 GHz with 0.21 V of carrier after 1.2 us. The trapezoidal steps of 2 ps lower the
-frequency by about 60 ppm against the model's own .ac, so take frequencies from .ac with
+2.126524 GHz (400 cycles counted from 0.98 us) with 0.21 V of carrier after 1.2 us. The
+trapezoidal steps of 2 ps lower the frequency by about 60 ppm against the model's own .ac,
+so take frequencies from .ac with
 the loop opened: connect ``sense`` to a source (``Vinj sense 0 dc 0 ac 1``) and find where
 v(res)/v(sense) crosses zero phase, as ``foretune/carrier.py`` does. ``i_limit`` sets the
 amplitude and is not fitted. The model has no supply, enable, start-up or noise, and it

@@ -170,6 +170,12 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
        transients run in 30 ps steps, with records set by the supply.
      - CI time printed by ``.ci/run``; tests of the refinement and of the composition on
        synthetic loops
+   * - B8
+     - ``bias_mismatch`` compared only the two sinks of one NMOS diode. ``i1`` and ``ib`` against
+       the sinks missed 1 %, up to 2.4 % sigma.
+     - high
+     - Hop, diode and ``ib`` each four strings of four units.
+     - mirror bench, bias_pair rows
    * - N1
      - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried
        6.6 pF and settled with a 90 ns time constant after the pre-charge switch let go near

@@ -801,3 +801,53 @@ Run
    ``signoff run signoff/foretune.toml`` at commit 61b2e32, timed, the clean-clone CI runs of
    commits dbc243f, 371e991 and 6dc28a7, and a 350 ns start-up transient at tt with the
    divider powered and unpowered (193 s against 169 s).
+
+Branch pairs across the PMOS-to-NMOS hop
+----------------------------------------
+
+Symptom
+   Over the 30 mismatch samples at tt the mirror bench gave per-unit sigmas of 1.13 % for
+   ``i1`` against ``ib``, 2.38 % and 2.29 % for ``i1`` against ``s1`` and ``s2``, and 2.37 %
+   and 2.35 % for ``ib`` against them, against the specification's 1 %. ``bias_mismatch``,
+   which is the ``s1`` against ``s2`` pair, read 0.40 % and passed.
+Cause
+   Both stage sinks copy one NMOS diode of 10 um2, which one PMOS unit of 18 um2 feeds, and
+   ``ib`` was a single PMOS unit. Their errors enter every pair across the hop and cancel
+   between ``s1`` and ``s2``.
+Fix
+   The hop's PMOS branch, the NMOS diode and ``ib`` are each 16 units as four series strings
+   of four, about 0.3 % each. A string carries less than one unit of the same W/L, 8 % for
+   the PMOS strings and 18 % for the NMOS diode string, so the hop's units are wider than a
+   mirror unit. Drawn one finger a unit, the strings carried 2.3 % less than with two, and the
+   stage currents at ss, 85 C fell with them (loop gain 3.03); at 19 um for the hop and
+   22.5 um for ``ib`` the extracted mirror gives 458.1 uA to stage 1 and 30.26 uA on ``ib`` at
+   tt, against 458.3 and 30.27 uA before the strings. The strings drift with temperature, so the stage currents now run
+   1.6 % lower at 0 C and 1.8 % higher at 85 C than before (ss, 85 C: 2.3 % higher).
+   Two other ways were tried on the schematic and not kept. Strings of identical units raised
+   the stage currents by 7 %, past ``i1``, which the trim cannot source. Single devices with W
+   and L four times a unit's were 30 to 60 % off and drifted 5 to 8 % over temperature,
+   because the kit's threshold depends on L.
+   The strings put 2.5 times the gate capacitance on ``iref`` and 1.4 times on ``vbn``, and the
+   old boost then settled the outputs in 79 to 86 ns instead of 30 to 49 ns. The replica and
+   its pull-down are twice as large, the pulse capacitor is 0.5 pF, and the switch from the
+   replica to ``iref`` is 12 um wide, because at 4 um ``iref`` lagged the replica by up to
+   18 mV when the pulse ended.
+   The first run on the redrawn mirror missed the span at ff, 85 C (2496.0 ppm against
+   2500, 2501.2 before) and its start-up records at tt, 27 and 85 C did not settle. Half of
+   the span went to the stage currents at 85 C, which leave the trim less current and
+   ``res`` 24 mV lower. The rest was XNbst, the switch that charges ``vbn`` from ``i1``
+   during the boost: its junction and stubs sat on ``res``. XNbst now takes the current from
+   ``x1``, the units' side of the ``i1`` cascodes. Wiring on ``i1`` fell from 29.8 to 26.8 fF,
+   the span at ff, 85 C rose to 2510.0 ppm, and start-up at ss is 547 ns at 85 C and 501 ns
+   at 0 C against 557 and 503 ns before.
+   Two pull-downs that track the reference better were tried on the schematic and dropped. A
+   res_high_po pull-down followed temperature but landed ``iref`` 20 mV high at ss and low at
+   ff. Copies of the reference's own unit finger, on the bias's gate line, landed it within
+   14 mV at every corner, but the outputs fell 11 % when the pulse ended and took another
+   40 ns to return.
+Run
+   ``signoff sim signoff/foretune.toml mirror --corner tt --samples 30`` before and after,
+   the mirror and bias benches at tt, ss and ff at 0 and 85 C on scratch copies of the
+   schematic, ``signoff run signoff/foretune.toml`` on the redrawn mirror (layout of commit
+   f4232a5, then with XNbst on ``x1``), and code-63 start-up transients of 350 ns at tt,
+   85 C and ss, 0 and 85 C with the old and new mirror schematics.

@@ -193,8 +193,8 @@ if {[catch {
 
     # Generate the devices
     proto unit_p pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 1 botc 0
-    proto unit_pd pfet_01v8 w 18.5 l 0.9 nf 1 guard 0 topc 1 botc 0
-    proto unit_pb pfet_01v8 w 22 l 0.9 nf 1 guard 0 topc 1 botc 0
+    proto unit_pd pfet_01v8 w 19 l 0.9 nf 1 guard 0 topc 1 botc 0
+    proto unit_pb pfet_01v8 w 22.5 l 0.9 nf 1 guard 0 topc 1 botc 0
     proto unit_p_dummy pfet_01v8 w 10 l 0.9 nf 2 guard 0 topc 0 botc 1
     proto cascode pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 0 botc 1
     proto cascode_dummy pfet_01v8 w 8 l 0.22 nf 1 guard 0 topc 1 botc 0
@@ -218,7 +218,7 @@ if {[catch {
 
     # Set the floorplan
     # The units hang below the x1, ib and xd tracks, which fill the room under the cascode gate bar.
-    # The unit rail sits 1.02 um below the 22 um ib units, so that they clear its taps.
+    # The unit rail sits 1.02 um below the 22.5 um ib units, so that they clear its taps.
     # Magic couples metal up to 8 um apart. The ends of the string units keep clear of other
     # nets' tracks, by 6.5 um above the PMOS row, 6 um below it and 8.5 um above the NMOS row,
     # the distances at which the extraction no longer finds 1 aF between a track and an inner node.
@@ -230,8 +230,8 @@ if {[catch {
     set clear_sources 8.5
     set top [expr {17.45 - $clear_top}]
     set y_unit [expr {$top - 4.82}]
-    set rail_unit [expr {$top - 22.0 - 1.02}]
-    set y_source [expr {$top - 22.0 - $clear_below - 1.3 - $clear_sources - 4.845}]
+    set rail_unit [expr {$top - 22.5 - 1.02}]
+    set y_source [expr {$top - 22.5 - $clear_below - 1.3 - $clear_sources - 4.845}]
     set rail_n [expr {$y_source - 6.1}]
     set rail_cascode [expr {$y_cascode + 5.4}]
     set tracks {i1 nk vbn iref vc en enb enk td tdb bstb bst rep repc vdd}

@@ -66,44 +66,44 @@ XPc1_17 i1 vc x1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 
 * PMOS string by 8 % and the NMOS one by 18 %, so the id units are
 * narrowed until the source copies land at one unit each at tt. Each
 * string unit is one finger, which keeps the string's inner nodes small.
-XPmd1_1 xd1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit, W=18.5 puts 26 uA through the diode so its copies carry 30 uA
-XPmd1_2 xd1_2 iref xd1_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd1_3 xd1_3 iref xd1_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd1_4 xd iref xd1_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd2_1 xd2_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd2_2 xd2_2 iref xd2_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd2_3 xd2_3 iref xd2_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd2_4 xd iref xd2_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd3_1 xd3_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd3_2 xd3_2 iref xd3_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd3_3 xd3_3 iref xd3_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd3_4 xd iref xd3_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd4_1 xd4_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd4_2 xd4_2 iref xd4_1 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd4_3 xd4_3 iref xd4_2 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
-XPmd4_4 xd iref xd4_3 vdd sky130_fd_pr__pfet_01v8 w=18.5 l=0.9 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ id unit
+XPmd1_1 xd1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit, W=19 puts 26 uA through the diode so its copies carry 30 uA
+XPmd1_2 xd1_2 iref xd1_1 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd1_3 xd1_3 iref xd1_2 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd1_4 xd iref xd1_3 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd2_1 xd2_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd2_2 xd2_2 iref xd2_1 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd2_3 xd2_3 iref xd2_2 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd2_4 xd iref xd2_3 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd3_1 xd3_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd3_2 xd3_2 iref xd3_1 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd3_3 xd3_3 iref xd3_2 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd3_4 xd iref xd3_3 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd4_1 xd4_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd4_2 xd4_2 iref xd4_1 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd4_3 xd4_3 iref xd4_2 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
+XPmd4_4 xd iref xd4_3 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ id unit
 XPcd vbn vc xd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ id cascode
 
 * Gate bias chain current
 * Four strings of four like the hop, widened to give back the 9 % that a
 * string loses, and left without a cascode so that ib keeps 0.2 V of room
 * at 1.62 V.
-XPmb1_1 xb1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit, 30 uA for the gate bias chain
-XPmb1_2 xb1_2 iref xb1_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb1_3 xb1_3 iref xb1_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb1_4 ib iref xb1_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb2_1 xb2_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb2_2 xb2_2 iref xb2_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb2_3 xb2_3 iref xb2_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb2_4 ib iref xb2_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb3_1 xb3_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb3_2 xb3_2 iref xb3_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb3_3 xb3_3 iref xb3_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb3_4 ib iref xb3_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb4_1 xb4_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb4_2 xb4_2 iref xb4_1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb4_3 xb4_3 iref xb4_2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
-XPmb4_4 ib iref xb4_3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.9 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ib unit
+XPmb1_1 xb1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit, 30 uA for the gate bias chain
+XPmb1_2 xb1_2 iref xb1_1 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb1_3 xb1_3 iref xb1_2 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb1_4 ib iref xb1_3 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb2_1 xb2_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb2_2 xb2_2 iref xb2_1 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb2_3 xb2_3 iref xb2_2 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb2_4 ib iref xb2_3 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb3_1 xb3_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb3_2 xb3_2 iref xb3_1 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb3_3 xb3_3 iref xb3_2 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb3_4 ib iref xb3_3 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb4_1 xb4_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb4_2 xb4_2 iref xb4_1 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb4_3 xb4_3 iref xb4_2 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
+XPmb4_4 ib iref xb4_3 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
 
 * Park while disabled
 XPpark iref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate line only

@@ -41,8 +41,11 @@ tank is real, which is the parallel resonance. The source bypasses act as high-p
 below fp, which keeps the loop gain at the low-frequency crossing low.
 
 The bias is a beta multiplier on res_high_po. Every stage finger runs at the reference's
-current density, so the sustaining gm follows 1/R of the resistor. Both stage sources copy
-one diode, so only their own 160 and 240 um2 set the stage-to-stage mismatch.
+current density, so the sustaining gm follows 1/R of the resistor. The mirror copies the
+reference into four branches: `i1` (17 PMOS units) into `res`, `ib` for the amplifier's
+gate bias, and the NMOS sources of stage 1 (16 units) and stage 2 (24 units), which copy one
+NMOS diode fed by a PMOS branch of their own. That hop, the diode and `ib` are each 16 units
+as four series strings of four, so that no pair of branches rests on a single device.
 
 An amplitude regulator holds the carrier inside the stage-1 stack. A wide, short detector
 rests in weak inversion at a fixed fraction of a 2 uA diode current, its mean current grows
@@ -69,7 +72,8 @@ the bias, the squarer and the divider are not drawn and run from their schematic
 is an 8 x 8 common-centroid array of the 63 units and one dummy inside a ring of dummy
 units, with the top plates joined by a symmetric metal4 grid. The mirror's PMOS units, their
 cascodes and the NMOS stage sources are interdigitated in rows of their own with dummies at
-the row ends. The amplifier interleaves stage 1 with its one-finger replica.
+the row ends, and the series strings sit among them, mirrored about each row's centre. The
+amplifier interleaves stage 1 with its one-finger replica.
 
 | Bank | Mirror | Amplifier |
 |---|---|---|
