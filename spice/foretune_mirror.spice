@@ -85,9 +85,9 @@ XPmd4_4 xd iref xd4_3 vdd sky130_fd_pr__pfet_01v8 w=19 l=0.9 ad=5.51 as=5.51 pd=
 XPcd vbn vc xd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ id cascode
 
 * Gate bias chain current
-* Four strings of four like the hop, widened to give back the 9 % that a
-* string loses, and left without a cascode so that ib keeps 0.2 V of room
-* at 1.62 V.
+* Four strings of four like the hop, its units 22.5 um wide to give back
+* what a string of one-finger units loses against the two-finger input
+* unit, and left without a cascode so that ib keeps 0.2 V of room at 1.62 V.
 XPmb1_1 xb1_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit, 30 uA for the gate bias chain
 XPmb1_2 xb1_2 iref xb1_1 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
 XPmb1_3 xb1_3 iref xb1_2 vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.9 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ ib unit
