@@ -46,15 +46,10 @@ datasheet:
 	@test -n "$(TABLE_RUN)" || { echo "datasheet: name the run, TABLE_RUN=\"...\""; exit 1; }
 	$(PYTHON) -m foretune datasheet build/signoff/foretune/spec/table.md doc/datasheet_rows.rst "$(TABLE_RUN)"
 
-# Sign-off runs two simulations at a time, as on the two-core machine that CI is
-# sized for. On this kind of eight-core machine a start-up transient took 181 to
-# 185 s of CPU with eight running at once and 142 to 160 s with one or two.
-SIGNOFF_JOBS ?= 2
-
 signoff: layout model lookup
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+		signoff run $$config || exit 1; \
 	done
 
 # Refresh the committed plots from a finished make run

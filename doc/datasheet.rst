@@ -122,10 +122,10 @@ Frequency against code
 
 .. image:: freq_vs_code.png
 
-The carrier falls monotonically from code 0 to code 63. Each step stays between 0.78 and
-1.30 times the mean step over the 30 mismatch samples of the clean-clone CI run of commit
-6dc28a7. The plot comes from ``make run`` at tt and 27 C on the extracted core (commit
-005d55c).
+The carrier falls monotonically from code 0 to code 63. Each step stays between 0.778 and
+1.295 times the mean step over the 30 mismatch samples of the clean-clone CI run of commit
+deef5bb. The plot comes from ``signoff sim signoff/foretune.toml loop --corner tt --at
+temp=27 --samples 0`` on the extracted core (commit deef5bb).
 
 Start-up from enable
 --------------------
@@ -135,8 +135,9 @@ Start-up from enable
 Each code starts from an operating point with ``en`` low and an empty resonator. ``en``
 rises at 10 ns, the bias raises ``ready`` once it has settled, and the edge of ``ready`` kicks
 the stage-1 gate through an 11 fF MIM, which rings the resonator from rest. The amplitude
-regulator then holds the carrier near 0.3 V. The plot comes from the same ``make run``, whose
-start-up time was 323 ns and whose supply current was 1.759 mA with the divider running.
+regulator then holds the carrier near 0.3 V. The plot comes from the start-up bench at tt,
+27 C in the clean-clone CI run of commit deef5bb (extracted core), whose start-up time was
+313 ns and whose supply current was 1.754 mA with the divider running.
 Start-up at ss is slower than the specification's 500 ns, see the rows above.
 
 Phase noise

@@ -819,10 +819,14 @@ Fix
    of four, about 0.3 % each. A string carries less than one unit of the same W/L, 8 % for
    the PMOS strings and 18 % for the NMOS diode string, so the hop's units are wider than a
    mirror unit. Drawn one finger a unit, the strings carried 2.3 % less than with two, and the
-   stage currents at ss, 85 C fell with them (loop gain 3.03); at 19 um for the hop and
+   stage currents at ss, 85 C fell with them (loop gain 3.03). The CI run of that layout
+   (commit e7285a4) failed its spec check; the part of its output on record does not name
+   the row, the model bench on that commit gives 1.76 ppm, its start-up bench at tt, 27 C
+   meets its rows, and its other corners were not rerun. At 19 um for the hop and
    22.5 um for ``ib`` the extracted mirror gives 458.1 uA to stage 1 and 30.26 uA on ``ib`` at
-   tt, against 458.3 and 30.27 uA before the strings. The strings drift with temperature, so the stage currents now run
-   1.6 % lower at 0 C and 1.8 % higher at 85 C than before (ss, 85 C: 2.3 % higher).
+   tt, against 458.3 and 30.27 uA before the strings. On the schematic the strings drift with
+   temperature: the stage currents run 1.6 % lower at 0 C and 1.8 % higher at 85 C than
+   before (ss, 85 C: 2.3 % higher).
    Two other ways were tried on the schematic and not kept. Strings of identical units raised
    the stage currents by 7 %, past ``i1``, which the trim cannot source. Single devices with W
    and L four times a unit's were 30 to 60 % off and drifted 5 to 8 % over temperature,
@@ -837,9 +841,11 @@ Fix
    the span went to the stage currents at 85 C, which leave the trim less current and
    ``res`` 24 mV lower. The rest was XNbst, the switch that charges ``vbn`` from ``i1``
    during the boost: its junction and stubs sat on ``res``. XNbst now takes the current from
-   ``x1``, the units' side of the ``i1`` cascodes. Wiring on ``i1`` fell from 29.8 to 26.8 fF,
-   the span at ff, 85 C rose to 2510.0 ppm, and start-up at ss is 547 ns at 85 C and 501 ns
-   at 0 C against 557 and 503 ns before.
+   ``x1``, the units' side of the ``i1`` cascodes. Wiring on ``i1`` fell from 29.8 to 26.8 fF
+   and the span at ff, 85 C rose to 2510.0 ppm. With the strings drawn one finger a unit and
+   widened as above, the CI run of commit deef5bb gives 2509.7 ppm at ff, 85 C and start-up
+   at ss of 541 ns at 85 C and 506 ns at 0 C, against 557 and 503 ns before the
+   strings.
    Two pull-downs that track the reference better were tried on the schematic and dropped. A
    res_high_po pull-down followed temperature but landed ``iref`` 20 mV high at ss and low at
    ff. Copies of the reference's own unit finger, on the bias's gate line, landed it within
@@ -849,5 +855,50 @@ Run
    ``signoff sim signoff/foretune.toml mirror --corner tt --samples 30`` before and after,
    the mirror and bias benches at tt, ss and ff at 0 and 85 C on scratch copies of the
    schematic, ``signoff run signoff/foretune.toml`` on the redrawn mirror (layout of commit
-   f4232a5, then with XNbst on ``x1``), and code-63 start-up transients of 350 ns at tt,
-   85 C and ss, 0 and 85 C with the old and new mirror schematics.
+   f4232a5, then with XNbst on ``x1``, then one finger a unit with the widened units), the
+   model bench and the start-up bench at tt, 27 C on commit e7285a4, the clean-clone CI run
+   of commit deef5bb, and code-63 start-up transients of 350 ns at tt, 85 C and ss, 0 and
+   85 C with the old and new mirror schematics.
+
+CI over its CPU budget with the mirror strings
+----------------------------------------------
+
+Symptom
+   The CI run of commit e7285a4 printed 172.6 CPU-minutes and failed its spec check, and the
+   clean-clone CI run of commit 330d31e, green, printed 2073 s of wall time and 190.1
+   CPU-minutes, against 150.
+Cause
+   The strings put 202 MOS devices and 244 capacitors in the extracted mirror, against 148
+   and 141. A tt loop and start-up run of the drawn core took 42.0 CPU-minutes against 39.4
+   before the strings. Most of the rest was the load. In the run of 330d31e, which shared the
+   machine with one start-up run of another commit, the start-up bench took 109.3
+   CPU-minutes, the noise bench 26.0 and the loop bench 32.1 with its fault run, and each
+   start-up transient took 15 to 27 % more CPU than in a ``signoff run`` with nothing else
+   beside it. Eight 200 ns start-up transients at once took 181 to 185 s of CPU each, four 167
+   to 174 s, two 142 and 157 s and one alone 160 s.
+Fix
+   The loop bench reads the supply from its source instead of solving an operating
+   point, goes to gmin stepping without the 100 plain Newton iterations that never converge,
+   and in the mismatch samples steps gmin a hundredfold; every figure agreed with the old
+   bench within 1 part in 10^6, and the loop bench with its fault run fell from about 45 to
+   32 CPU-minutes. Four ways were tried and not kept. ngspice's device bypass cut the
+   start-up transient's CPU by about 45 %, but ``ready`` fired 25 ns later at ff, 0 C and the
+   span moved by 8 ppm. A current tolerance of 100 pA left the iterations as they were, and a
+   voltage tolerance of 10 uV cut them by 4 % and moved the span by 9 ppm. Starting the noise
+   bench with ``en`` high and a shorter record moved the amplitude by up to 0.6 % and saved at
+   most a fifth of its CPU, since the carrier's cycles cost more than the quiet bias. A 40 ps
+   step in the start-up bench cost more CPU than 30 ps at ff, 0 C and moved its start-up time
+   from 205 to 193 ns and its span from 2509 to 2323 ppm.
+   The clean-clone CI run of commit deef5bb, which ran two simulations at a time as the
+   two-core machine would, printed 6005 s of wall time and 188.4 CPU-minutes: no less CPU
+   than with every core in use and three times the wall time, so sign-off runs on every core
+   again. Its start-up bench took 107 CPU-minutes, and the same
+   start-up transient at tt, 27 C took 11.5, 13.3 and 15.6 CPU-minutes in three runs on this
+   machine. The budget stays unmet until the start-up bench costs less, which needs fewer
+   devices in the core or fewer transients.
+Run
+   The CI runs of commits e7285a4 and 330d31e, the clean-clone CI run of commit deef5bb,
+   ``signoff sim signoff/foretune.toml loop startup --corner tt --samples 0`` on the old
+   and new mirror side by side, a ``signoff run`` of the tree before the loop bench's change
+   with a sampler of each process's CPU time, private copies of the start-up and loop decks with
+   the options above, and 200 ns start-up transients run one, two, four and eight at once.

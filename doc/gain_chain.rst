@@ -26,34 +26,34 @@ ss, 85 C, code 63
      - 262.4
      - 707.1
    * - mirror output i1
-     - 77.3
-     - 55.6
+     - 74.8
+     - 52.3
    * - squarer input
      - 18.4
      - 9.5
-   * - trim device drain
-     - 10.9
-     - 3.1
+   * - stage-1 cascode drain
+     - 11.2
+     - 23.5
    * - trim gate resistor
      - 8.0
      - 2.3
+   * - trim device drain
+     - 7.7
+     - 3.2
    * - amplitude detector through its coupling capacitor
      - 2.5
-     - 12.2
+     - 12.1
    * - pre-charge switch, off
      - 0.1
-     - 2.1
+     - 2.0
    * - pad, ESD and bump load
-     - -0.0
+     - 0.0
      - 100.0
-   * - stage-1 cascode drain
-     - -1.3
-     - 22.0
    * - stage-2 gate through its coupling capacitor
-     - -39.2
-     - 51.9
-   * - total, R_A = 0.736 kohm
-     - 1358.8
+     - -41.7
+     - 51.8
+   * - total, R_A = 0.734 kohm
+     - 1362.9
      -
 
 .. list-table::
@@ -61,22 +61,22 @@ ss, 85 C, code 63
 
    * - Factor
      - At fp (2.1212 GHz)
-     - At the low-frequency crossing (632 MHz)
+     - At the low-frequency crossing (644 MHz)
    * - coupling, fb_in to the stage-1 gate
-     - 0.677 at +21.4 deg
-     - 0.415 at +44.3 deg
+     - 0.676 at +21.4 deg
+     - 0.42 at +44.1 deg
    * - stage 1 into the tank, res over the gate
-     - 2.56 at -164.4 deg
-     - 0.369 at +126.4 deg
+     - 2.64 at -165.1 deg
+     - 0.37 at +127.0 deg
    * - stage-2 coupling, gate over res
-     - 0.779 at -0.9 deg
-     - 0.817 at -2.1 deg
+     - 0.779 at -1.0 deg
+     - 0.817 at -2.2 deg
    * - stage 2, fb_out over its gate
-     - 2.62 at +143.0 deg
-     - 3.1 at -168.7 deg
+     - 2.7 at +143.7 deg
+     - 3.16 at -168.9 deg
    * - loop gain T
-     - 3.659
-     - 0.387
+     - 3.892
+     - 0.402
 
 ss, 0 C, code 0
 ---------------
@@ -91,10 +91,10 @@ ss, 0 C, code 0
      - 547.7
      - -424.6
    * - mirror output i1
-     - 69.8
-     - 53.7
+     - 71.4
+     - 52.0
    * - trim device drain
-     - 12.4
+     - 11.4
      - 3.0
    * - squarer input
      - 10.2
@@ -115,33 +115,33 @@ ss, 0 C, code 0
      - 0.0
      - 100.0
    * - stage-1 cascode drain
-     - -7.0
-     - 21.4
+     - -3.3
+     - 21.6
    * - stage-2 gate through its coupling capacitor
-     - -43.1
-     - 52.4
-   * - total, R_A = 1.642 kohm
-     - 608.9
+     - -44.5
+     - 52.3
+   * - total, R_A = 1.635 kohm
+     - 611.8
      -
 
 .. list-table::
    :header-rows: 1
 
    * - Factor
-     - At fp (2.1337 GHz)
-     - At the low-frequency crossing (644 MHz)
+     - At fp (2.1338 GHz)
+     - At the low-frequency crossing (650 MHz)
    * - coupling, fb_in to the stage-1 gate
-     - 0.67 at +21.7 deg
-     - 0.411 at +44.5 deg
+     - 0.67 at +21.6 deg
+     - 0.414 at +44.4 deg
    * - stage 1 into the tank, res over the gate
-     - 5.95 at -166.0 deg
-     - 0.515 at +126.5 deg
+     - 6.06 at -166.4 deg
+     - 0.516 at +126.8 deg
    * - stage-2 coupling, gate over res
-     - 0.776 at -1.0 deg
+     - 0.777 at -1.0 deg
      - 0.815 at -2.3 deg
    * - stage 2, fb_out over its gate
-     - 2.7 at +144.1 deg
-     - 3.13 at -168.6 deg
+     - 2.73 at +144.4 deg
+     - 3.16 at -168.8 deg
    * - loop gain T
-     - 8.774
-     - 0.539
+     - 9.014
+     - 0.551

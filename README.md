@@ -152,7 +152,7 @@ doc/carrier_records.rst and doc/carrier_temperature.png.
 ## Results
 
 The datasheet lists every row. The short table below is copied from
-`build/signoff/foretune/spec/table.md` of the clean-clone CI run of commit 6dc28a7 (`bash
+`build/signoff/foretune/spec/table.md` of the clean-clone CI run of commit deef5bb (`bash
 .ci/run`, which ends with `signoff run` on each configuration), over the tt, ss (1.62 V, res
 and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for
 both, with 30 fixed-seed mismatch samples at tt for the rows that have them. The amplifier,
@@ -163,52 +163,59 @@ RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| loop_gain | at least 3 | 3.019 | ss, 85 C | met |
-| span | at least 2500 ppm | 2501.2 ppm | ff, 85 C | met |
-| step_low, step_high | 0.5 to 1.6 | 0.778 to 1.296 | tt samples | met |
+| loop_gain | at least 3 | 3.151 | ss, 85 C | met |
+| span | at least 2500 ppm | 2509.7 ppm | ff, 85 C | met |
+| step_low, step_high | 0.5 to 1.6 | 0.778 to 1.295 | tt samples | met |
 | monotonic | 0 reversals | 0 | every sample | met |
-| startup | at most 500 ns | 556.6 ns | ss, 85 C | missed, pending |
-| carrier_swing | at least 90 % | 105.4 % | ss, 0 C | met |
-| supply_current | at most 1.8 mA | 1.759 mA | tt | met |
+| bias_mismatch (stage 1 against stage 2) | at most 1 % sigma | 0.46 % | tt samples | met |
+| bias_pair_i1_ib, _i1_s1, _i1_s2, _ib_s1, _ib_s2 (per unit) | at most 1 % sigma | 0.54 to 0.70 % | tt samples | met |
+| startup | at most 500 ns | 540.7 ns | ss, 85 C | missed, pending |
+| carrier_swing | at least 90 % | 105.3 % | ss, 0 C | met |
+| supply_current | at most 1.8 mA | 1.754 mA | tt | met |
 | divider | 0 bad periods | 0 | every corner | met |
-| model_agreement | at most 10 ppm | 0.53 ppm | tt | met |
+| model_agreement | at most 10 ppm | 2.49 ppm | tt | met |
 | lut_bench, lut_reset | 0 | 0 | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 46.3 ns, 0.167 ns | slow and fast | met |
-| phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.3 dBc/Hz | ff | met |
+| phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.2 dBc/Hz | ff | met |
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
-Start-up at ss is missed (557 ns at 85 C and 503 ns at 0 C against 500 ns) and stands in
+Start-up at ss is missed (541 ns at 85 C and 506 ns at 0 C against 500 ns) and stands in
 `signoff/pending`; the design failures page gives the three attempts behind it. The CI run
-took 1501 s of wall time and 137 CPU-minutes on this machine's eight cores.
+took 6005 s of wall time and 188 CPU-minutes on this machine's eight cores with two
+simulations at a time, and that of commit 330d31e, the same circuit and benches with every
+core in use, 2073 s and 190 CPU-minutes. Both are over the 150 CPU-minutes that CI is
+given; the design failures page gives the measurements behind it.
 
 Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
 other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
 which adds bit by bit except where a released plate couples to its neighbours. Codes 31 and
-63 are held to their composition within 0.4 ppm in every run (0.2 and 0.003 ppm at tt on the
+63 are held to their composition within 0.4 ppm in every run (0.23 and 0.002 ppm at tt, 27 C on the
 extracted core).
 
 ![Frequency against code](doc/freq_vs_code.png)
 
-The plot above and the one below come from `make run` at tt and 27 C on the extracted core
-(commit 005d55c, divider included).
+The plot above comes from `signoff sim signoff/foretune.toml loop --corner tt --at temp=27
+--samples 0` (the loop half of `make run`) on the extracted core at commit deef5bb, and the
+one below from the start-up bench at tt, 27 C in the clean-clone CI run of that commit,
+divider included.
 In the start-up bench each code starts from an operating point with `en` low and an empty
 resonator, `en` rises at 10 ns and `ready` fires the kick about 80 ns later. The amplitude
 regulator then holds the carrier near 0.3 V.
 
 ![Start-up from enable](doc/startup.png)
 
-Other figures of the same `make run` (commit 005d55c, extracted core, tt, 27 C):
+Other figures of the same two runs (commit deef5bb, extracted core, tt, 27 C):
 
 | Figure | Value |
 |---|---|
-| Lowest loop gain over the 64 codes | 5.18 |
-| Span, code 0 to code 63 (small signal) | 2958 ppm |
-| Start-up time, enable to 90 % | 323 ns (worse of codes 0 and 63) |
-| Settled amplitude on `res` | 0.320 V (code 0), 0.283 V (code 63) |
-| Least drain-source voltage over a cycle | 139 mV (stage-1 cascode), 137 mV (stage-1 gm device) |
+| Lowest loop gain over the 64 codes | 5.16 |
+| Span, code 0 to code 63 (small signal) | 2970 ppm |
+| Start-up time, enable to 90 % | 313 ns (worse of codes 0 and 63) |
+| Settled amplitude on `res` | 0.319 V (code 0), 0.280 V (code 63) |
+| Least drain-source voltage over a cycle | 143 mV (stage-1 cascode), 137 mV (stage-1 gm device) |
 | Room under the mirror at the carrier's peak | 571 mV |
-| Kick ring on `res` after `ready` | 0.15 mV (code 0), 10.7 mV (code 63) |
-| Supply current while oscillating, divider included | 1.759 mA |
+| Kick ring on `res` after `ready` | 0.85 mV (code 0), 10.8 mV (code 63) |
+| Supply current while oscillating, divider included | 1.754 mA |
 
 The phase noise is a Leeson estimate from the amplifier's `.noise` at code 63, the loaded Q of
 the loop, and the carrier amplitude that the same bench takes from its own closed-loop
