@@ -179,6 +179,12 @@ RTL and its routed layout.
 | phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.2 dBc/Hz | ff | met |
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
+Against the design targets of the architecture's Margins table, in the same CI run: loop gain
+3.151 at ss, 85 C against 3.3, span 2509.7 ppm at ff, 85 C against 2625, start-up 541 ns at
+ss, 85 C against 450 and supply current 1.754 mA at tt against 1.75 miss their targets;
+loop_spurious 0.525 at ss, 85 C meets 0.6. The loop gain under mismatch ran at tt only
+(lowest 3.67), not at ss, 85 C, and the span with fast or slow transistors at 1.62 V was not
+run.
 Start-up at ss is missed (541 ns at 85 C and 506 ns at 0 C against 500 ns) and stands in
 `signoff/pending`; the design failures page gives the three attempts behind it. The CI run
 took 6005 s of wall time and 188 CPU-minutes on this machine's eight cores with two
