@@ -23,16 +23,16 @@ ss, 85 C, code 63
      - 1019.5
      - -954.2
    * - bank (on switches at code 63, off residue at code 0)
-     - 262.4
-     - 707.1
+     - 317.2
+     - 706.8
    * - mirror output i1
-     - 74.8
+     - 74.9
      - 52.3
    * - squarer input
      - 18.4
      - 9.5
    * - stage-1 cascode drain
-     - 11.2
+     - 11.1
      - 23.5
    * - trim gate resistor
      - 8.0
@@ -50,10 +50,10 @@ ss, 85 C, code 63
      - 0.0
      - 100.0
    * - stage-2 gate through its coupling capacitor
-     - -41.7
-     - 51.8
-   * - total, R_A = 0.734 kohm
-     - 1362.9
+     - -41.5
+     - 51.9
+   * - total, R_A = 0.705 kohm
+     - 1417.9
      -
 
 .. list-table::
@@ -61,22 +61,22 @@ ss, 85 C, code 63
 
    * - Factor
      - At fp (2.1212 GHz)
-     - At the low-frequency crossing (644 MHz)
+     - At the low-frequency crossing (641 MHz)
    * - coupling, fb_in to the stage-1 gate
-     - 0.676 at +21.4 deg
-     - 0.42 at +44.1 deg
+     - 0.685 at +20.0 deg
+     - 0.44 at +43.2 deg
    * - stage 1 into the tank, res over the gate
-     - 2.64 at -165.1 deg
-     - 0.37 at +127.0 deg
+     - 2.54 at -163.8 deg
+     - 0.371 at +127.2 deg
    * - stage-2 coupling, gate over res
      - 0.779 at -1.0 deg
      - 0.817 at -2.2 deg
    * - stage 2, fb_out over its gate
-     - 2.7 at +143.7 deg
-     - 3.16 at -168.9 deg
+     - 2.75 at +143.9 deg
+     - 3.17 at -168.1 deg
    * - loop gain T
-     - 3.892
-     - 0.402
+     - 3.842
+     - 0.422
 
 ss, 0 C, code 0
 ---------------
@@ -88,10 +88,10 @@ ss, 0 C, code 0
      - Conductance (uS)
      - Capacitance (fF)
    * - resonator
-     - 547.7
-     - -424.6
+     - 531.6
+     - -403.1
    * - mirror output i1
-     - 71.4
+     - 71.5
      - 52.0
    * - trim device drain
      - 11.4
@@ -103,8 +103,8 @@ ss, 0 C, code 0
      - 8.4
      - 2.3
    * - bank (on switches at code 63, off residue at code 0)
-     - 7.7
-     - 170.8
+     - 6.1
+     - 150.6
    * - amplitude detector through its coupling capacitor
      - 2.6
      - 12.2
@@ -115,33 +115,33 @@ ss, 0 C, code 0
      - 0.0
      - 100.0
    * - stage-1 cascode drain
-     - -3.3
+     - -3.4
      - 21.6
    * - stage-2 gate through its coupling capacitor
-     - -44.5
-     - 52.3
-   * - total, R_A = 1.635 kohm
-     - 611.8
+     - -44.3
+     - 52.4
+   * - total, R_A = 1.683 kohm
+     - 594.1
      -
 
 .. list-table::
    :header-rows: 1
 
    * - Factor
-     - At fp (2.1338 GHz)
-     - At the low-frequency crossing (650 MHz)
+     - At fp (2.1342 GHz)
+     - At the low-frequency crossing (647 MHz)
    * - coupling, fb_in to the stage-1 gate
-     - 0.67 at +21.6 deg
-     - 0.414 at +44.4 deg
+     - 0.679 at +20.3 deg
+     - 0.433 at +43.5 deg
    * - stage 1 into the tank, res over the gate
-     - 6.06 at -166.4 deg
-     - 0.516 at +126.8 deg
+     - 6.18 at -165.2 deg
+     - 0.525 at +127.0 deg
    * - stage-2 coupling, gate over res
-     - 0.777 at -1.0 deg
-     - 0.815 at -2.3 deg
+     - 0.776 at -1.0 deg
+     - 0.815 at -2.4 deg
    * - stage 2, fb_out over its gate
-     - 2.73 at +144.4 deg
-     - 3.16 at -168.8 deg
+     - 2.78 at +144.6 deg
+     - 3.16 at -168.0 deg
    * - loop gain T
-     - 9.014
-     - 0.551
+     - 9.521
+     - 0.586

@@ -28,7 +28,7 @@ set size(Rt)     {w 0.35 l 105}
 set size(Rg2)    {w 0.35 l 54}
 set size(Rb)     {w 1 l 30.8}
 set size(Rx)     {w 1 l 22.5}
-set size(Rc)     {w 1.41 l 1.75}
+set size(Rc)     {w 1.41 l 1.97}
 set size(R2)     {w 1.41 l 2.5}
 set size(Rq)     {w 0.35 l 215}
 set size(Rq1)    {w 0.35 l 232}

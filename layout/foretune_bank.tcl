@@ -1,10 +1,10 @@
 # Foretune tuning bank layout
 
 # Size the unit from its devices, in microns
-# Write the finger as 3, not 3.0. Magic names a generated cell by a 30-bit hash of its parameter
+# Write the finger without a trailing zero (3, not 3.0). Magic names a generated cell by a 30-bit hash of its parameter
 # values, and the nfet "w 3.0 ... nf 2 guard 0" hashes like "w 2.0 ... nf 2 guard 1".
 set mim 2.0
-set finger 3
+set finger 2.5
 set switch_u [expr {$mim + 1.8}]
 set follower_u [expr {$switch_u + 1.4}]
 set gate_dy [expr {$finger / 2.0 + 0.275}]

@@ -41,30 +41,30 @@ module foretune_bank(top, code0, code1, code2, code3, code4, code5);
   electrical top, code0, code1, code2, code3, code4, code5;
 
   // Defaults are the model bench's fit at tt on the drawn bank
-  parameter real c_fixed = 2.5371e-13 from [0:inf);
-  parameter real g_fixed = 6.31817e-06;
-  parameter real c_0 = 6.59137e-15;
-  parameter real c_1 = 1.31839e-14;
-  parameter real c_2 = 2.6369e-14;
-  parameter real c_3 = 5.19085e-14;
-  parameter real c_4 = 1.04643e-13;
-  parameter real c_5 = 2.09005e-13;
-  parameter real g_0 = 2.22783e-06;
-  parameter real g_1 = 4.46077e-06;
-  parameter real g_2 = 8.92729e-06;
-  parameter real g_3 = 1.75804e-05;
-  parameter real g_4 = 3.54262e-05;
-  parameter real g_5 = 7.07118e-05;
-  parameter real c_50 = -2.7165e-16;
-  parameter real c_51 = -5.44545e-16;
-  parameter real c_52 = -1.08823e-15;
-  parameter real c_53 = -1.45053e-15;
-  parameter real c_54 = -3.624e-15;
-  parameter real g_50 = -1.74657e-07;
-  parameter real g_51 = -3.54781e-07;
-  parameter real g_52 = -7.11631e-07;
-  parameter real g_53 = -9.44974e-07;
-  parameter real g_54 = -2.36354e-06;
+  parameter real c_fixed = 2.34949e-13 from [0:inf);
+  parameter real g_fixed = 5.17956e-06;
+  parameter real c_0 = 6.88642e-15;
+  parameter real c_1 = 1.37754e-14;
+  parameter real c_2 = 2.75516e-14;
+  parameter real c_3 = 5.4151e-14;
+  parameter real c_4 = 1.0925e-13;
+  parameter real c_5 = 2.18165e-13;
+  parameter real g_0 = 2.74803e-06;
+  parameter real g_1 = 5.49985e-06;
+  parameter real g_2 = 1.1004e-05;
+  parameter real g_3 = 2.16303e-05;
+  parameter real g_4 = 4.36229e-05;
+  parameter real g_5 = 8.70556e-05;
+  parameter real c_50 = -3.21825e-16;
+  parameter real c_51 = -6.45288e-16;
+  parameter real c_52 = -1.28933e-15;
+  parameter real c_53 = -1.73582e-15;
+  parameter real c_54 = -4.31079e-15;
+  parameter real g_50 = -2.47346e-07;
+  parameter real g_51 = -4.99942e-07;
+  parameter real g_52 = -1.00144e-06;
+  parameter real g_53 = -1.34545e-06;
+  parameter real g_54 = -3.34296e-06;
   parameter real vth = 0.9;
   parameter real vwidth = 0.02 from (0:inf);
 
@@ -103,11 +103,11 @@ module foretune_amp(sense, res);
 
   // Defaults are the model bench's fit at tt on the drawn amplifier; i_limit
   // gives about 0.3 V of carrier at code 0 and is not fitted
-  parameter real ym = 0.00591195 from [0:inf);
-  parameter real phi = -7.22239 from [-180:180];
-  parameter real fp = 2.12665e+09 from (0:inf);
-  parameter real go = -2.6918e-05;
-  parameter real co = 1.88442e-13;
+  parameter real ym = 0.00610769 from [0:inf);
+  parameter real phi = -8.41104 from [-180:180];
+  parameter real fp = 2.12677e+09 from (0:inf);
+  parameter real go = -2.68348e-05;
+  parameter real co = 1.88405e-13;
   parameter real i_limit = 0.15e-3 from (0:inf);
   parameter real r_hold = 1e6 from (0:inf);
   parameter real q_band = 0.5 from (0:inf);
