@@ -601,6 +601,13 @@ The closest of the met figures are the code-63 loop gain of 3.72 at ``ss_hot_low
 largest other crossing of 0.66 at ``ff_passive_high_hot`` and the span of 2872 ppm at
 ``ss_passive_low_hot``.
 
+The spans in this table come from the schematic of commit d81e5ae and do not hold for the
+drawn core. On the drawn core of commit 432c4a3 the span at ``ff_hot_low`` is 2605.9 ppm
+(``signoff run signoff/foretune_ff_low.toml``, which CI runs), and at ``ss_passive_low_hot``
+and ``ss_passive_low_cold`` it is 2489.9 and 2486.3 ppm, short of 2500 (the loop bench through
+``signoff sim`` of a scratch configuration, outside CI). The other crossings' spans were not
+run on the drawn core.
+
 Misses
 ------
 

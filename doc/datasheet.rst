@@ -4,7 +4,7 @@ Foretune datasheet
 Foretune is a 2.1 GHz carrier source for SKY130 (1.8 V core devices) that needs no crystal
 and no PLL. A two-stage sustaining amplifier holds an off-chip bulk-acoustic-wave (BAW)
 resonator at its parallel resonance, and a bank of 63 equal MIM unit cells pulls the carrier
-by about 2900 ppm over a 6-bit tuning word at typical. An AC-coupled squarer turns the
+by about 3100 ppm over a 6-bit tuning word at typical. An AC-coupled squarer turns the
 carrier on ``res`` into a CMOS clock, and a divide-by-1.5 gives the power amplifier a
 1.4 GHz carrier that is isolated from the resonator. A temperature-to-code lookup in
 synthesisable SystemVerilog holds the carrier on its channel from 0 to 85 C. A Verilog-A
@@ -86,7 +86,7 @@ Operating conditions
      -
    * - Process corners verified
      - tt; ss with res and cap high; ff with res and cap low
-     - ss at 1.62 V, ff at 1.98 V
+     - ss at 1.62 V, ff at 1.98 V; the span also with ff at 1.62 V
    * - Resonator (Butterworth-Van-Dyke)
      - Rm 1.5 ohm, Cm 45 fF, C0 1 pF, fs 2.100 GHz
      - drift -20 ppm/C
@@ -117,15 +117,21 @@ lookup" the lookup after the stock OpenROAD flow on sky130hd. Rows not met stand
 
 .. include:: datasheet_rows.rst
 
+The span row is the locked ff corner at 1.98 V. With fast transistors and low passives at
+1.62 V the span is 2605.9 ppm at 85 C and 2615.3 ppm at 0 C (``signoff run
+signoff/foretune_ff_low.toml`` on commit 432c4a3, extracted core). The bias_mismatch row is the
+stage-1 against the stage-2 sink; the bias_pair rows hold ``i1`` and ``ib`` against each sink.
+
 Frequency against code
 ----------------------
 
 .. image:: freq_vs_code.png
 
-The carrier falls monotonically from code 0 to code 63. Each step stays between 0.778 and
-1.295 times the mean step over the 30 mismatch samples of the clean-clone CI run of commit
-deef5bb. The plot comes from ``signoff sim signoff/foretune.toml loop --corner tt --at
-temp=27 --samples 0`` on the extracted core (commit deef5bb).
+The carrier falls monotonically from code 0 to code 63. Each step stays between 0.767 and
+1.318 times the mean step over the 30 mismatch samples of ``signoff run
+signoff/foretune.toml`` on commit 432c4a3. The plot comes from ``signoff sim
+signoff/foretune.toml loop --corner tt --at temp=27 --samples 0`` on the extracted core
+(commit 432c4a3).
 
 Start-up from enable
 --------------------
@@ -136,8 +142,8 @@ Each code starts from an operating point with ``en`` low and an empty resonator.
 rises at 10 ns, the bias raises ``ready`` once it has settled, and the edge of ``ready`` kicks
 the stage-1 gate through an 11 fF MIM, which rings the resonator from rest. The amplitude
 regulator then holds the carrier near 0.3 V. The plot comes from the start-up bench at tt,
-27 C in the clean-clone CI run of commit deef5bb (extracted core), whose start-up time was
-313 ns and whose supply current was 1.754 mA with the divider running.
+27 C in ``signoff run signoff/foretune.toml`` on commit 432c4a3 (extracted core), whose
+start-up time was 309 ns and whose supply current was 1.754 mA with the divider running.
 Start-up at ss is slower than the specification's 500 ns, see the rows above.
 
 Phase noise

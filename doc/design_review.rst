@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification, the plan and the locked limits. A second review of the plan added three
 cases (R1 to R3). The first circuit as built was then read against the specification and
-the plan (B1 to B7), and the reworked amplifier and bias were given to a fresh reviewer
+the plan (B1 to B7; B8 and B9 came later, from runs of the drawn core), and the reworked amplifier and bias were given to a fresh reviewer
 with only the specification, the plan, the earlier findings and the new netlists, who
 reported four faults (N1 to N4). Each finding below gives its severity, the fix now in the design, and the run or test
 that covers it. Where a covering run is not built yet, it is listed in ``signoff/pending``.
@@ -156,7 +156,7 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - high
      - Both stages' source bypasses act as high-passes below fp, which lowered the
        low-frequency crossing; that room went into more stage-2 current, a cascoded stage 2, a
-       long trim device and an 800 ohm coupling resistor. The gain chain is tabulated in the
+       long trim device and a 900 ohm coupling resistor. The gain chain is tabulated in the
        page on the gain chain.
      - loop bench at every corner and temperature (loop_gain, loop_spurious)
    * - B7
@@ -176,6 +176,12 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - high
      - Hop, diode and ``ib`` each four strings of four units.
      - mirror bench, bias_pair rows
+   * - B9
+     - The span missed 2500 ppm with fast transistors and low passives at 1.62 V (2462.6 ppm),
+       a crossing that the locked ff corner leaves out.
+     - medium
+     - Bank switch 5 um wide instead of 6 um; coupling resistor 900 ohm.
+     - configuration foretune_ff_low, span row
    * - N1
      - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried
        6.6 pF and settled with a 90 ns time constant after the pre-charge switch let go near
@@ -258,7 +264,7 @@ runs named beside it, not by a second review; the table lists what those runs sh
      - With the amplitude regulated, ``fb_out`` carries only about 0.2 V of carrier, while
        ``res`` carries 0.29 to 0.32 V at tt.
      - start-up bench (carrier_swing)
-   * - The bank unit is a 2 um MIM with a W = 6 um switch instead of 1.8 um and 4.5 um.
+   * - The bank unit is a 2 um MIM with a W = 5 um switch instead of 1.8 um and 4.5 um.
      - Once drawn, each plate carries about 2.2 fF to ground, which cut the span at ff, 85 C to
        2249 ppm with the 1.8 um unit.
      - loop bench (span), the bank's own configuration (bank_span)

@@ -3,7 +3,7 @@
 * Unit cell
 .subckt foretune_bank_unit top gate lift vdd vss
 XC top plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF typical, sized for span at cap-low once the plate's 2 fF of drawn parasitics are counted
-XS plate gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 230 ohm at ss 85 C 1.62 V, Ron w C near 0.03 at cap-high; one shared drain and no wider, since an off switch's fF costs 10 ppm of span at cap-low
+XS plate gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ about 230 ohm at ss 85 C 1.62 V, Ron w C 0.036 at cap-high, over the plan's 0.03 because an off switch's fF costs 10 ppm of span at cap-low; one shared drain
 XL vdd lift plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower on the inverted gate, off while the switch is on, lifts a released plate within a few hundred ns and then sits in weak inversion far below 2 uS
 .ends foretune_bank_unit
 

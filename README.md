@@ -54,7 +54,7 @@ the stage-2 source. That current is taken from the stage-2 gm device, so the loo
 to one at about 0.3 V of carrier. When the bias has settled, `ready` rises and fires a 1.8 V
 step through an 11 fF MIM into the stage-1 gate, which rings the resonator from rest.
 
-Each bank unit is a 2 um cap_mim_m3_1 with an nfet_01v8 switch (W = 6 um) and a minimum nfet
+Each bank unit is a 2 um cap_mim_m3_1 with an nfet_01v8 switch (W = 5 um) and a minimum nfet
 follower that lifts the plate of an off unit. Bit k switches 2^k separate unit instances.
 With `en` low every switch is off and the whole IP draws no static current. The squarer is
 an AC-coupled, self-biased inverter on `res` with two buffers. It clocks
@@ -152,10 +152,12 @@ doc/carrier_records.rst and doc/carrier_temperature.png.
 ## Results
 
 The datasheet lists every row. The short table below is copied from
-`build/signoff/foretune/spec/table.md` of the clean-clone CI run of commit deef5bb (`bash
-.ci/run`, which ends with `signoff run` on each configuration), over the tt, ss (1.62 V, res
+`build/signoff/foretune/spec/table.md` of `signoff run signoff/foretune.toml` on commit 432c4a3
+(the command that `.ci/run` ends with for each configuration), over the tt, ss (1.62 V, res
 and cap high) and ff (1.98 V, res and cap low) corners, at 0 and 85 C where a row asks for
-both, with 30 fixed-seed mismatch samples at tt for the rows that have them. The amplifier,
+both, with 30 fixed-seed mismatch samples at tt for the rows that have them; the second span
+row is from `signoff run signoff/foretune_ff_low.toml` on the same commit, and the span row
+above it is the locked ff corner at 1.98 V only. The amplifier,
 the mirror and the bank ran from their extracted layouts (wiring capacitance, no resistance),
 and the bias, the squarer and the divider from their schematics; signoff therefore labels
 these rows "on the schematic". The model rows ran the Verilog-A model, and the lookup rows its
@@ -163,64 +165,69 @@ RTL and its routed layout.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| loop_gain | at least 3 | 3.151 | ss, 85 C | met |
-| span | at least 2500 ppm | 2509.7 ppm | ff, 85 C | met |
-| step_low, step_high | 0.5 to 1.6 | 0.778 to 1.295 | tt samples | met |
+| loop_gain | at least 3 | 3.083 | ss, 85 C | met |
+| span | at least 2500 ppm | 2652.6 ppm | ff, 85 C | met |
+| span, fast transistors and low passives at 1.62 V (foretune_ff_low) | at least 2500 ppm | 2605.9 ppm | 85 C | met |
+| step_low, step_high | 0.5 to 1.6 | 0.767 to 1.318 | tt samples | met |
 | monotonic | 0 reversals | 0 | every sample | met |
 | bias_mismatch (stage 1 against stage 2) | at most 1 % sigma | 0.46 % | tt samples | met |
 | bias_pair_i1_ib, _i1_s1, _i1_s2, _ib_s1, _ib_s2 (per unit) | at most 1 % sigma | 0.54 to 0.70 % | tt samples | met |
-| startup | at most 500 ns | 540.7 ns | ss, 85 C | missed, pending |
-| carrier_swing | at least 90 % | 105.3 % | ss, 0 C | met |
+| startup | at most 500 ns | 541.4 ns | ss, 85 C | missed, pending |
+| carrier_swing | at least 90 % | 104.8 % | ss, 0 C | met |
 | supply_current | at most 1.8 mA | 1.754 mA | tt | met |
 | divider | 0 bad periods | 0 | every corner | met |
-| model_agreement | at most 10 ppm | 2.49 ppm | tt | met |
+| model_agreement | at most 10 ppm | 3.02 ppm | tt | met |
 | lut_bench, lut_reset | 0 | 0 | | met |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 46.3 ns, 0.167 ns | slow and fast | met |
-| phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.2 dBc/Hz | ff | met |
+| phase_noise (stretch, Leeson estimate) | at most -120 dBc/Hz | -123.3 dBc/Hz | ff | met |
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
-Against the design targets of the architecture's Margins table, in the same CI run: loop gain
-3.151 at ss, 85 C against 3.3, span 2509.7 ppm at ff, 85 C against 2625, start-up 541 ns at
-ss, 85 C against 450 and supply current 1.754 mA at tt against 1.75 miss their targets;
-loop_spurious 0.525 at ss, 85 C meets 0.6. The loop gain under mismatch ran at tt only
-(lowest 3.67), not at ss, 85 C, and the span with fast or slow transistors at 1.62 V was not
-run.
-Start-up at ss is missed (541 ns at 85 C and 506 ns at 0 C against 500 ns) and stands in
-`signoff/pending`; the design failures page gives the three attempts behind it. The CI run
-took 6005 s of wall time and 188 CPU-minutes on this machine's eight cores with two
-simulations at a time, and that of commit 330d31e, the same circuit and benches with every
-core in use, 2073 s and 190 CPU-minutes. Both are over the 150 CPU-minutes that CI is
+Against the design targets of the architecture's Margins table, in the same run: loop gain
+3.083 at ss, 85 C against 3.3, start-up 541 ns at ss, 85 C against 450 and supply current
+1.754 mA at tt against 1.75 miss their targets; the span meets 2625 ppm at the locked ff
+corner (2652.6 ppm) but not with fast transistors at 1.62 V (2605.9 ppm, from
+`signoff run signoff/foretune_ff_low.toml` on the same commit); loop_spurious 0.559
+at ss, 85 C meets 0.6. Slow transistors with low passives at 1.62 V, a crossing that the
+Margins table names and the specification's corners do not, give a span of 2486.3 ppm at 0 C
+and 2489.9 ppm at 85 C, short of 2500 (`signoff sim` of a scratch configuration on commit
+432c4a3, outside CI). The loop gain under mismatch ran at tt only (lowest 3.65), not at ss,
+85 C.
+Start-up at ss is missed (541 ns at 85 C and 504 ns at 0 C against 500 ns) and stands in
+`signoff/pending`; the design failures page gives the three attempts behind it. The clean-clone CI
+run of commit deef5bb took 6005 s of wall time and 188 CPU-minutes on this machine's eight
+cores with two simulations at a time, and that of commit 330d31e, with every core in use,
+2073 s and 190 CPU-minutes. Both are over the 150 CPU-minutes that CI is
 given; the design failures page gives the measurements behind it.
 
 Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
 other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
 which adds bit by bit except where a released plate couples to its neighbours. Codes 31 and
-63 are held to their composition within 0.4 ppm in every run (0.23 and 0.002 ppm at tt, 27 C on the
+63 are held to their composition within 0.4 ppm in every run (0.32 and 0.0005 ppm at tt, 27 C on the
 extracted core).
 
 ![Frequency against code](doc/freq_vs_code.png)
 
 The plot above comes from `signoff sim signoff/foretune.toml loop --corner tt --at temp=27
---samples 0` (the loop half of `make run`) on the extracted core at commit deef5bb, and the
-one below from the start-up bench at tt, 27 C in the clean-clone CI run of that commit,
-divider included.
+--samples 0` (the loop half of `make run`) on the extracted core at commit 432c4a3, and the
+one below from the start-up bench at tt, 27 C in `signoff run signoff/foretune.toml` on that
+commit, divider included.
 In the start-up bench each code starts from an operating point with `en` low and an empty
 resonator, `en` rises at 10 ns and `ready` fires the kick about 80 ns later. The amplitude
 regulator then holds the carrier near 0.3 V.
 
 ![Start-up from enable](doc/startup.png)
 
-Other figures of the same two runs (commit deef5bb, extracted core, tt, 27 C):
+Other figures of the same two runs (commit 432c4a3, extracted core, tt, 27 C):
 
 | Figure | Value |
 |---|---|
-| Lowest loop gain over the 64 codes | 5.16 |
-| Span, code 0 to code 63 (small signal) | 2970 ppm |
-| Start-up time, enable to 90 % | 313 ns (worse of codes 0 and 63) |
-| Settled amplitude on `res` | 0.319 V (code 0), 0.280 V (code 63) |
-| Least drain-source voltage over a cycle | 143 mV (stage-1 cascode), 137 mV (stage-1 gm device) |
-| Room under the mirror at the carrier's peak | 571 mV |
-| Kick ring on `res` after `ready` | 0.85 mV (code 0), 10.8 mV (code 63) |
+| Lowest loop gain over the 64 codes | 5.18 |
+| Span, code 0 to code 63 (small signal) | 3136 ppm |
+| Start-up time, enable to 90 % | 309 ns (worse of codes 0 and 63) |
+| Settled amplitude on `res` | 0.321 V (code 0), 0.279 V (code 63) |
+| Least drain-source voltage over a cycle | 142 mV (stage-1 cascode), 133 mV (stage-1 gm device) |
+| Room under the mirror at the carrier's peak | 569 mV |
+| Kick ring on `res` after `ready` | 0.92 mV (code 0), 10.9 mV (code 63) |
 | Supply current while oscillating, divider included | 1.754 mA |
 
 The phase noise is a Leeson estimate from the amplifier's `.noise` at code 63, the loaded Q of
@@ -259,7 +266,9 @@ Other targets:
 | `make flow` | Places and routes the lookup into build/flow/ and prints its route and slack figures |
 
 The configurations are `signoff/foretune.toml` (kind models: every row of the specification,
-on the extracted core) and one configuration of kind analog
+on the extracted core), `signoff/foretune_ff_low.toml` (the span row with fast transistors and
+low passives at 1.62 V, 0 and 85 C, a crossing that the locked ff corner at 1.98 V leaves out)
+and one configuration of kind analog
 for each drawn block (`foretune_amp`, `foretune_mirror`, `foretune_bank`), with its DRC, LVS
 and one row on the block alone. The rows of the block configurations are the project's, so
 signoff notes that their limits are not locked. `signoff/crossed/` holds a configuration of
