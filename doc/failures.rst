@@ -913,28 +913,30 @@ Symptom
 Cause
    At cap low the bank switches about 318 fF against about 520 fF of fixed and released
    capacitance on ``res`` at code 0. Read branch by branch at 2.12 GHz, ff, 85 C, the mirror
-   output grows from 61.3 to 69.9 fF between 1.98 and 1.62 V: 1.0 fF is the junction of the
-   ``i1`` cascodes, the rest their gate capacitance as their drain-source voltage falls from
-   0.73 to 0.39 V. The released bank grows from 231.9 to 234.9 fF, and the amplifier falls by
+   output grows from 61.3 to 69.9 fF between 1.98 and 1.62 V. 1.0 fF of that is the junction
+   of the ``i1`` cascodes (found by zeroing their drain areas); their drain-source voltage
+   falls from 0.73 to 0.39 V, so the rest is most likely their gate capacitance, which was not
+   separated. The released bank grows from 231.9 to 234.9 fF, and the amplifier falls by
    1.6 fF. A fF at both end codes costs about 3 ppm of span and a fF at code 0 alone about
    10 ppm. The largest share at code 0 is the released plates: about 5 fF a unit, of which
-   about 3 fF is the switch's junction and overlap and the rest wiring.
+   2.3 fF is extracted wiring and the rest the junctions and overlap of the switch and the
+   follower.
 Fix
    The bank switch is 5 um wide (two fingers of 2.5 um) instead of 6 um. The released bank
    at ff, 1.62 V, 85 C fell from 234.9 to 218.5 fF and the switched part rose from 314.8 to
-   329.2 fF. Its on resistance at ss, 85 C, 1.62 V is about 230 ohm (R_on w C 0.036 at
-   cap-high, over the 0.03 planned), and the 63 on switches load the tank with 356 uS instead
+   329.2 fF. Its on resistance at ss, 85 C, 1.62 V is about 230 ohm, read from the bank's
+   loss at code 63 (R_on w C 0.036 at cap-high, over the 0.03 planned), and the 63 on switches load the tank with 356 uS instead
    of 294 uS, which took the loop gain at ss, 85 C from 3.153 to 3.024 on a netlist copy.
    The coupling resistor is 900 ohm instead of 800 ohm, which gives back part of it: the
-   drawn core gives 3.083 at ss, 85 C, and the low-frequency crossing rose from 0.522 to 0.554
-   at ss, 0 C, code 0 on the netlist copy.
+   drawn core gives 3.083 at ss, 85 C. On the netlist copy the two changes together raised the
+   low-frequency crossing at ss, 0 C, code 0 from 0.522 to 0.554.
    Tried on edited copies of the extracted netlists at codes 0 and 63 and not kept: a 4.5 um
    switch (2632 ppm, loop gain 2.942 at ss, 85 C); the ``i1`` cascodes at L = 0.15 um and
-   W = 5.45 um (2413 ppm and 2.929, because the cascodes' phase at fp carries part of the
-   loop gain); a stage-2 load resistor 6 % longer (loop gain 0.2 % higher at ss, 85 C). Of the
-   30.4 fF from the bank's top plates to ground, 10.7 fF is inside the kit's MIM cells; the
-   dummy ring's metal4 straps take 4.3 fF and narrower metal4 bars would take 1.6 fF at the
-   price of series resistance, so the grid was left as drawn.
+   W = 5.45 um (2413 ppm and 2.929: both rows moved the wrong way); a stage-2 load resistor 6 % longer (loop gain 0.2 % higher at ss, 85 C). Of the
+   30.4 fF from the bank's top plates to ground, 10.7 fF is inside the kit's MIM cells. On
+   scratch copies of the bank layout, leaving the dummy ring's top plates unstrapped took
+   4.3 fF off and metal4 bars half as wide 1.6 fF, at the price of floating dummies and
+   series resistance, so the grid was left as drawn.
    On the drawn core the span is now 2605.9 ppm at 85 C and 2615.3 ppm at 0 C with fast
    transistors at 1.62 V, 2652.6 and 2661.9 ppm at 1.98 V, at least 3103.6 ppm at tt and
    3620.7 ppm at ss at either supply. Start-up at ss is 541.4 ns at 85 C and 504.4 ns at
