@@ -926,9 +926,9 @@ Fix
    at ff, 1.62 V, 85 C fell from 234.9 to 218.5 fF and the switched part rose from 314.8 to
    329.2 fF. Its on resistance at ss, 85 C, 1.62 V is about 230 ohm, read from the bank's
    loss at code 63 (R_on w C 0.036 at cap-high, over the 0.03 planned), and the 63 on
-   switches load the tank with 356 uS instead of 294 uS, which took the loop gain at ss, 85 C from 3.153 to 3.024 on a netlist copy.
-   The coupling resistor is 900 ohm instead of 800 ohm, which gives back part of it: the
-   drawn core gives 3.083 at ss, 85 C. On the netlist copy the two changes together raised the
+   switches load the tank with 356 uS instead of 294 uS, which took the loop gain at ss,
+   85 C from 3.153 to 3.024 on a netlist copy. The coupling resistor is 900 ohm instead of
+   800 ohm, which gives back part of it: the drawn core gives 3.083 at ss, 85 C. On the netlist copy the two changes together raised the
    low-frequency crossing at ss, 0 C, code 0 from 0.522 to 0.554.
    Tried on edited copies of the extracted netlists at codes 0 and 63 and not kept: a 4.5 um
    switch (2632 ppm, loop gain 2.942 at ss, 85 C); the ``i1`` cascodes at L = 0.15 um and
