@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification, the plan and the locked limits. A second review of the plan added three
 cases (R1 to R3). The first circuit as built was then read against the specification and
-the plan (B1 to B7; B8 and B9 came later, from runs of the drawn core), and the reworked amplifier and bias were given to a fresh reviewer
+the plan (B1 to B7; B8 and B9 came later, from runs of the drawn core), and the reworked
+amplifier and bias were given to a fresh reviewer
 with only the specification, the plan, the earlier findings and the new netlists, who
 reported four faults (N1 to N4). Each finding below gives its severity, the fix now in the design, and the run or test
 that covers it. Where a covering run is not built yet, it is listed in ``signoff/pending``.

@@ -922,28 +922,29 @@ Cause
    2.3 fF is extracted parasitic capacitance (0.8 fF of it from the MIM's bottom plate to the
    substrate) and the rest the junctions and overlap of the switch and the follower.
 Fix
-   The bank switch is 5 um wide (two fingers of 2.5 um) instead of 6 um. The released bank
-   at ff, 1.62 V, 85 C fell from 234.9 to 218.5 fF and the switched part rose from 314.8 to
-   329.2 fF. Its on resistance at ss, 85 C, 1.62 V is about 230 ohm, read from the bank's
-   loss at code 63 (R_on w C 0.036 at cap-high, over the 0.03 planned), and the 63 on
-   switches load the tank with 356 uS instead of 294 uS, which took the loop gain at ss,
-   85 C from 3.153 to 3.024 on a netlist copy. The coupling resistor is 900 ohm instead of
-   800 ohm, which gives back part of it: the drawn core gives 3.083 at ss, 85 C. On the netlist copy the two changes together raised the
-   low-frequency crossing at ss, 0 C, code 0 from 0.522 to 0.554.
+   The bank switch is 5 um wide (two fingers of 2.5 um) instead of 6 um. The released bank at
+   ff, 1.62 V, 85 C fell from 234.9 to 218.5 fF and the switched part rose from 314.8 to 329.2
+   fF. Its on resistance at ss, 85 C, 1.62 V is about 230 ohm, read from the bank's loss at
+   code 63 (R_on w C 0.036 at cap-high, over the 0.03 planned), and the 63 on switches load
+   the tank with 356 uS instead of 294 uS, which took the loop gain at ss, 85 C from 3.153 to
+   3.024 on a netlist copy. The coupling resistor is 900 ohm instead of 800 ohm, which gives
+   back part of it: the drawn core gives 3.083 at ss, 85 C. On the netlist copy the two
+   changes together raised the low-frequency crossing at ss, 0 C, code 0 from 0.522 to 0.554.
    Tried on edited copies of the extracted netlists at codes 0 and 63 and not kept: a 4.5 um
-   switch (2632 ppm, loop gain 2.942 at ss, 85 C); the ``i1`` cascodes at L = 0.15 um and
-   W = 5.45 um (2413 ppm and 2.929: both rows moved the wrong way); a stage-2 load resistor
-   6 % longer (loop gain 0.2 % higher at ss, 85 C). Of the 30.4 fF from the bank's top plates to ground, 10.7 fF is inside the kit's MIM cells. On
-   scratch copies of the bank layout, leaving the dummy ring's top plates unstrapped took
-   4.3 fF off and metal4 bars half as wide 1.6 fF, at the price of floating dummies and
-   series resistance, so the grid was left as drawn.
+   switch (2632 ppm, loop gain 2.942 at ss, 85 C); the ``i1`` cascodes at L = 0.15 um and W =
+   5.45 um (2413 ppm and 2.929: both rows moved the wrong way); a stage-2 load resistor 6 %
+   longer (loop gain 0.2 % higher at ss, 85 C). Of the 30.4 fF from the bank's top plates to
+   ground, 10.7 fF is inside the kit's MIM cells. On scratch copies of the bank layout,
+   leaving the dummy ring's top plates unstrapped took 4.3 fF off and metal4 bars half as wide
+   1.6 fF, at the price of floating dummies and series resistance, so the grid was left as
+   drawn.
    On the drawn core the span is now 2605.9 ppm at 85 C and 2615.3 ppm at 0 C with fast
    transistors at 1.62 V, 2652.6 and 2661.9 ppm at 1.98 V, at least 3103.6 ppm at tt and
-   3620.7 ppm at ss at either supply. Start-up at ss is 541.4 ns at 85 C and 504.4 ns at
-   0 C, against 540.7 and 506.2 ns before. The loop_spurious figure at ss, 1.98 V, 85 C is
-   0.604 (limit 0.7), a crossing that was not run before the change. With slow transistors
-   and low passives at 1.62 V, which is not a corner of the specification, the span is
-   2486.3 ppm at 0 C and 2489.9 ppm at 85 C, short of 2500; it was not run before the change.
+   3620.7 ppm at ss at either supply. Start-up at ss is 541.4 ns at 85 C and 504.4 ns at 0 C,
+   against 540.7 and 506.2 ns before. The loop_spurious figure at ss, 1.98 V, 85 C is 0.604
+   (limit 0.7), a crossing that was not run before the change. With slow transistors and low
+   passives at 1.62 V, which is not a corner of the specification, the span is 2486.3 ppm at 0
+   C and 2489.9 ppm at 85 C, short of 2500; it was not run before the change.
 Run
    ``signoff run signoff/foretune_ff_low.toml`` before and after; ``signoff sim
    signoff/foretune.toml loop`` at tt and ss with ``--at vdd=1.62`` and ``--at vdd=1.98``, at
