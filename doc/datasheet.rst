@@ -4,7 +4,8 @@ Foretune datasheet
 Foretune is a 2.1 GHz carrier source for SKY130 (1.8 V core devices) that needs no crystal
 and no PLL. A two-stage sustaining amplifier holds an off-chip bulk-acoustic-wave (BAW)
 resonator at its parallel resonance, and a bank of 63 equal MIM unit cells pulls the carrier
-by about 3100 ppm over a 6-bit tuning word at typical. An AC-coupled squarer turns the
+by about 3100 ppm over a 6-bit tuning word at typical (3136 ppm at tt, 27 C, loop bench on
+the extracted core of commit 432c4a3). An AC-coupled squarer turns the
 carrier on ``res`` into a CMOS clock, and a divide-by-1.5 gives the power amplifier a
 1.4 GHz carrier that is isolated from the resonator. A temperature-to-code lookup in
 synthesisable SystemVerilog holds the carrier on its channel from 0 to 85 C. A Verilog-A

@@ -178,10 +178,10 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - Hop, diode and ``ib`` each four strings of four units.
      - mirror bench, bias_pair rows
    * - B9
-     - The span missed 2500 ppm with fast transistors and low passives at 1.62 V (2462.6 ppm),
-       a crossing that the locked ff corner leaves out.
+     - Span 2462.6 ppm against 2500 with fast transistors and low passives at 1.62 V
+       (extracted core, commit 7f1f9d7), outside the locked ff corner.
      - medium
-     - Bank switch 5 um wide instead of 6 um; coupling resistor 900 ohm.
+     - Bank switch 5 um instead of 6 um; coupling resistor 900 ohm.
      - configuration foretune_ff_low, span row
    * - N1
      - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried

@@ -895,13 +895,18 @@ Fix
    again. Its start-up bench took 107 CPU-minutes, and the same
    start-up transient at tt, 27 C took 11.5, 13.3 and 15.6 CPU-minutes in three runs on this
    machine. The budget stays unmet until the start-up bench costs less, which needs fewer
-   devices in the core or fewer transients.
+   devices in the core or fewer transients. The clean-clone CI run of commit 035e3f1, with
+   the ``foretune_ff_low`` configuration added, printed 2119 s and 197.5 CPU-minutes. Two
+   clean-clone CI runs that shared the machine by mistake both failed: the start-up transient
+   at ss, 85 C passed its 40-minute time-out, so that bench has little room on a loaded or
+   slower machine.
 Run
    The CI runs of commits e7285a4 and 330d31e, the clean-clone CI run of commit deef5bb,
    ``signoff sim signoff/foretune.toml loop startup --corner tt --samples 0`` on the old
    and new mirror side by side, a ``signoff run`` of the tree before the loop bench's change
    with a sampler of each process's CPU time, private copies of the start-up and loop decks with
-   the options above, and 200 ns start-up transients run one, two, four and eight at once.
+   the options above, 200 ns start-up transients run one, two, four and eight at once, and
+   the three clean-clone CI runs of commits 2f047ac and 035e3f1 (two of them at once).
 
 Span with fast transistors at 1.62 V
 ------------------------------------

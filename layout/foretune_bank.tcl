@@ -1,8 +1,9 @@
 # Foretune tuning bank layout
 
 # Size the unit from its devices, in microns
-# Write the finger without a trailing zero (3, not 3.0). Magic names a generated cell by a 30-bit hash of its parameter
-# values, and the nfet "w 3.0 ... nf 2 guard 0" hashes like "w 2.0 ... nf 2 guard 1".
+# Write the finger without a trailing zero (3, not 3.0). Magic names a generated cell by a
+# 30-bit hash of its parameter values, and the nfet "w 3.0 ... nf 2 guard 0" hashes like
+# "w 2.0 ... nf 2 guard 1".
 set mim 2.0
 set finger 2.5
 set switch_u [expr {$mim + 1.8}]

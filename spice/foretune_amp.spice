@@ -38,7 +38,7 @@ XCcn vss ib vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=3 ad=5.8 as=5.8 pd=15.6 
 
 * Coupling from fb_in to stage 1
 XCc g1 fb_in sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF, sets the loop gain at the low-frequency crossing
-XRc g1 nb vss sky130_fd_pr__res_high_po w=1.41 l=1.97 ; about 900 ohm, high-pass corner near 0.9 GHz, the most gain that keeps the low-frequency crossing below 0.6
+XRc g1 nb vss sky130_fd_pr__res_high_po w=1.41 l=1.97 ; about 900 ohm, high-pass corner near 0.9 GHz, for gain at fp; the low-frequency crossing reaches 0.56 at the locked corners and 0.60 at ss, 1.98 V
 
 * Amplitude regulation
 * Mq rests in weak inversion at half the Mqr diode's 2 uA, so its mean

@@ -186,18 +186,22 @@ Against the design targets of the architecture's Margins table, in the same run:
 3.083 at ss, 85 C against 3.3, start-up 541 ns at ss, 85 C against 450 and supply current
 1.754 mA at tt against 1.75 miss their targets; the span meets 2625 ppm at the locked ff
 corner (2652.6 ppm) but not with fast transistors at 1.62 V (2605.9 ppm, from
-`signoff run signoff/foretune_ff_low.toml` on the same commit); loop_spurious 0.559
-at ss, 85 C meets 0.6. Slow transistors with low passives at 1.62 V, a crossing that the
-Margins table names and the specification's corners do not, give a span of 2486.3 ppm at 0 C
+`signoff run signoff/foretune_ff_low.toml` on the same commit); loop_spurious meets 0.6
+at ss, 85 C (0.559) and at ss, 0 C (0.556). The Margins table's other loop_spurious corner,
+fast transistors with high passives at 1.98 V, was not run on the drawn core, and ss at
+1.98 V, 85 C, outside the table, gives 0.604 (`signoff sim` on commit 432c4a3). Slow
+transistors with low passives at 1.62 V, a crossing that the Margins table names and the specification's corners do not, give a span of 2486.3 ppm at 0 C
 and 2489.9 ppm at 85 C, short of 2500 (`signoff sim` of a scratch configuration on commit
 432c4a3, outside CI). The loop gain under mismatch ran at tt only (lowest 3.65), not at ss,
-85 C.
+85 C. The benches hold 100 fF of pad, ESD and bump on `res` but no estimate of the route on
+`res` between the blocks; by the architecture's Margins section each fF of it takes about
+3 ppm of span at ff, 85 C and 0.07 % of loop gain at ss, 85 C, so every figure above stands
+without that route.
 Start-up at ss is missed (541 ns at 85 C and 504 ns at 0 C against 500 ns) and stands in
 `signoff/pending`; the design failures page gives the three attempts behind it. The clean-clone CI
-run of commit deef5bb took 6005 s of wall time and 188 CPU-minutes on this machine's eight
-cores with two simulations at a time, and that of commit 330d31e, with every core in use,
-2073 s and 190 CPU-minutes. Both are over the 150 CPU-minutes that CI is
-given; the design failures page gives the measurements behind it.
+run of commit 035e3f1 took 2119 s of wall time and 197.5 CPU-minutes on this machine's eight
+cores, over both the 30 minutes aimed for and the 150 CPU-minutes that CI is given; the design
+failures page gives the measurements behind it.
 
 Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
 other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
