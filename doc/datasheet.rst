@@ -121,7 +121,12 @@ lookup" the lookup after the stock OpenROAD flow on sky130hd. Rows not met stand
 The span row is the locked ff corner at 1.98 V. With fast transistors and low passives at
 1.62 V the span is 2605.9 ppm at 85 C and 2615.3 ppm at 0 C (``signoff run
 signoff/foretune_ff_low.toml`` on commit 432c4a3, extracted core). The bias_mismatch row is the
-stage-1 against the stage-2 sink; the bias_pair rows hold ``i1`` and ``ib`` against each sink.
+stage-1 against the stage-2 sink; the bias_pair rows hold ``i1`` and ``ib`` against each sink
+with the mirror's four outputs on fixed voltages. With the amplifier as the mirror's load, as
+the oscillator wires it, the pairs of ``ib`` against the sinks fail 1 % sigma: 1.421 % against
+``s1`` and 1.360 % against ``s2``; ``i1`` against ``s1`` gives 0.950 % (``signoff sim
+signoff/foretune.toml loaded --corner tt --samples 30`` on commit 4fd2261, extracted core, 30
+samples). They fail until the circuit is mended.
 
 Frequency against code
 ----------------------
