@@ -126,7 +126,7 @@ with the mirror's four outputs on fixed voltages. With the amplifier as the mirr
 the oscillator wires it, the pairs of ``ib`` against the sinks fail 1 % sigma: 1.421 % against
 ``s1`` and 1.360 % against ``s2``; ``i1`` against ``s1`` gives 0.950 % (``signoff sim
 signoff/foretune.toml loaded --corner tt --samples 30`` on commit 4fd2261, extracted core, 30
-samples). They fail until the circuit is mended.
+samples). They fail until the circuit is mended, and stand in ``signoff/pending``.
 
 Frequency against code
 ----------------------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the
 specification, the plan and the locked limits. A second review of the plan added three
 cases (R1 to R3). The first circuit as built was then read against the specification and
-the plan (B1 to B7; B8 and B9 came later, from runs of the drawn core), and the reworked
+the plan (B1 to B7; B8 to B10 came later, from runs of the drawn core), and the reworked
 amplifier and bias were given to a fresh reviewer
 with only the specification, the plan, the earlier findings and the new netlists, who
 reported four faults (N1 to N4). Each finding below gives its severity, the fix now in the design, and the run or test
@@ -183,6 +183,14 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
      - medium
      - Bank switch 5 um instead of 6 um; coupling resistor 900 ohm.
      - configuration foretune_ff_low, span row
+   * - B10
+     - With the amplifier as the mirror's load, ``ib`` against the sinks gave 1.42 % sigma
+       against 1 % (extracted core, commit 4fd2261): the reference current's spread moved the
+       outputs, and the sinks' output conductance followed.
+     - medium
+     - Not fixed: self-cascodes over the sinks and ``ib`` met it, but cost loop gain at ss,
+       85 C and were reverted. Pending (design failures page).
+     - loaded bench, bias_load rows
    * - N1
      - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried
        6.6 pF and settled with a 90 ns time constant after the pre-charge switch let go near

@@ -957,3 +957,55 @@ Run
    deck at codes 0 and 63 on edited extracted netlists, and an admittance breakdown of ``res``
    at ff, 85 C at both supplies; the loop bench with slow transistors and low passives at
    1.62 V through ``signoff sim`` of a scratch configuration.
+
+Branch pairs with the amplifier as the mirror's load
+----------------------------------------------------
+
+Symptom
+   With the amplifier as the mirror's load, as the oscillator wires it, ``ib`` against the
+   stage sinks gave 1.421 % (``s1``) and 1.360 % (``s2``) sigma over the 30 samples at tt,
+   against 1 %; ``i1`` against the sinks gave 0.950 and 0.917 %. The mirror bench, which holds
+   the four outputs on fixed voltages, gives 0.54 to 0.70 % (loaded bench, extracted core,
+   commit 4fd2261).
+Cause
+   The reference current moves by 9.7 % sigma over the samples, most of it from the beta
+   multiplier's single density finger (finding C1 of the specification's design review). The
+   amplifier's bias chain turns it into voltage through Rb and Rx: over the 30 samples ``ib``
+   spread by 63 mV and ``s1`` and ``s2`` by 30 mV, against 17 and 13 mV with an ideal
+   reference current in the same deck. A stage unit alone at 0.285 V has about 20 %/V of output
+   conductance (one device on a private deck at tt), so each sink follows ``s1`` or ``s2``.
+   Regressed on the reference current, ``ib`` against ``s1`` moved 0.117 % per % of reference
+   current; with the four outputs held at their nominal voltages, 0.022. Over 100 samples the
+   pair gave 1.21 % loaded and 0.74 % held.
+Fix
+   None kept; the two ``ib`` rows stand in ``signoff/pending``. Three attempts:
+
+   1. A cascode in the diode branch, gated from the stage-1 bias, so that the diode's drain
+      follows ``s1``. Not built: on a private device deck the diode's four-unit strings have
+      6.6 %/V of output conductance at 0.285 V against 20.5 %/V for a sink unit, so the
+      tracking would remove only about a third of the error.
+   2. One wide self-cascode on ``vbn`` over each stage's sinks, hop units widened to keep the
+      stage currents (schematic mirror with the amplifier and bank extracted, 100 samples at
+      tt): ``ib`` against ``s1`` fell to 0.72 to 0.79 %, but ``i1`` against ``ib`` stayed at 0.83 %,
+      because the ``ib`` strings still followed ``ib``.
+   3. Self-cascodes over each stage's sinks (W = 640 and 960 um, L = 0.5 um) and over the four
+      ``ib`` strings (W = 360 um, L = 0.5 um), hop units 25.5 um instead of 19 um and the boost
+      switch 5 um instead of 3 um, drawn in the mirror (DRC, LVS and stage_mismatch passed).
+      The six loaded pairs gave 0.21 to 0.91 % over the 30 samples (0.24 to 0.76 % over 100
+      samples on a private copy of the deck), and bias_startup 80.5 ns. In the whole
+      ``signoff run``, though, the loop gain at ss, 85 C fell from 3.083 to 2.971, below 3,
+      loop_spurious rose from 0.559 to 0.645 there, and at tt, 85 C the code-63 start-up and
+      the noise transient's envelope did not settle within their records (6.5 and 6.1 % over
+      the last fifth). The cause of the lost loop gain was not found in the time left, so the
+      mirror was put back as it was. With L = 1 um self-cascodes (schematic, 100 samples)
+      ``i1`` against ``ib`` was unchanged (0.76 %) and bias_startup at ss rose to 135 ns.
+
+   The reference's own spread (finding C1) drives most of the error and would shrink every
+   loaded pair with it; its fix is outside this repair.
+Run
+   ``signoff sim signoff/foretune.toml loaded --corner tt --samples 30`` on commit 4fd2261 and on
+   attempt 3; private copies of that deck with seeds 1 to 100, with the outputs held, with an
+   ideal reference current, and with mirror variants substituted; device decks of a unit, a
+   string and self-cascodes; the bias deck with the mirror variants at tt, ss and ff;
+   ``signoff run signoff/foretune_mirror.toml`` and ``signoff run signoff/foretune.toml`` on
+   attempt 3.

@@ -172,7 +172,7 @@ RTL and its routed layout.
 | monotonic | 0 reversals | 0 | every sample | met |
 | bias_mismatch (stage 1 against stage 2) | at most 1 % sigma | 0.46 % | tt samples | met |
 | bias_pair_i1_ib, _i1_s1, _i1_s2, _ib_s1, _ib_s2 (per unit, outputs on fixed voltages) | at most 1 % sigma | 0.54 to 0.70 % | tt samples | met |
-| bias_load_i1_ib, _i1_s1, _i1_s2, _ib_s1, _ib_s2, _s1_s2 (per unit, amplifier as the load) | at most 1 % sigma | 1.421 % (ib against s1) | tt samples | missed |
+| bias_load_i1_ib, _i1_s1, _i1_s2, _ib_s1, _ib_s2, _s1_s2 (per unit, amplifier as the load) | at most 1 % sigma | 1.421 % (ib against s1) | tt samples | missed, pending |
 | startup | at most 500 ns | 541.4 ns | ss, 85 C | missed, pending |
 | carrier_swing | at least 90 % | 104.8 % | ss, 0 C | met |
 | supply_current | at most 1.8 mA | 1.754 mA | tt | met |
@@ -187,7 +187,9 @@ fixed voltages. With the amplifier as the mirror's load, as foretune_osc wires i
 of `ib` against the sinks fail 1 %: 1.421 % against `s1` and 1.360 % against `s2`, while
 `i1` against `ib`, `s1` and `s2` gives 0.770, 0.950 and 0.917 % and `s1` against `s2`
 0.520 % (rows bias_load_*, `signoff sim signoff/foretune.toml loaded --corner tt --samples 30`
-on commit 4fd2261, extracted core, 30 samples). They stay failed until the circuit is mended.
+on commit 4fd2261, extracted core, 30 samples). The two `ib` rows stand in `signoff/pending`:
+self-cascodes over the sinks and the `ib` strings met all six pairs (0.91 % worst) but cost
+loop gain at ss, 85 C (2.971) and were reverted; the design failures page gives the attempts.
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
 Against the design targets of the architecture's Margins table, in the same run: loop gain
