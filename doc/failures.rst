@@ -978,7 +978,7 @@ Cause
    current; with the four outputs held at their nominal voltages, 0.022. Over 100 samples the
    pair gave 1.21 % loaded and 0.74 % held.
 Fix
-   None kept; the two ``ib`` rows stand in ``signoff/pending``. Three attempts:
+   None kept; the two ``ib`` rows stand in ``signoff/pending``. Four attempts:
 
    1. A cascode in the diode branch, gated from the stage-1 bias, so that the diode's drain
       follows ``s1``. Not built: on a private device deck the diode's four-unit strings have
@@ -986,26 +986,43 @@ Fix
       tracking would remove only about a third of the error.
    2. One wide self-cascode on ``vbn`` over each stage's sinks, hop units widened to keep the
       stage currents (schematic mirror with the amplifier and bank extracted, 100 samples at
-      tt): ``ib`` against ``s1`` fell to 0.72 to 0.79 %, but ``i1`` against ``ib`` stayed at 0.83 %,
-      because the ``ib`` strings still followed ``ib``.
-   3. Self-cascodes over each stage's sinks (W = 640 and 960 um, L = 0.5 um) and over the four
-      ``ib`` strings (W = 360 um, L = 0.5 um), hop units 25.5 um instead of 19 um and the boost
-      switch 5 um instead of 3 um, drawn in the mirror (DRC, LVS and stage_mismatch passed).
-      The six loaded pairs gave 0.21 to 0.91 % over the 30 samples (0.24 to 0.76 % over 100
-      samples on a private copy of the deck), and bias_startup 80.5 ns. In the whole
-      ``signoff run``, though, the loop gain at ss, 85 C fell from 3.083 to 2.971, below 3,
-      loop_spurious rose from 0.559 to 0.645 there, and at tt, 85 C the code-63 start-up and
-      the noise transient's envelope did not settle within their records (6.5 and 6.1 % over
-      the last fifth). The cause of the lost loop gain was not found in the time left, so the
-      mirror was put back as it was. With L = 1 um self-cascodes (schematic, 100 samples)
-      ``i1`` against ``ib`` was unchanged (0.76 %) and bias_startup at ss rose to 135 ns.
+      tt): ``ib`` against ``s1`` fell to 0.72 to 0.79 %, but ``i1`` against ``ib`` stayed at
+      0.83 %, because the ``ib`` strings still followed ``ib``.
+   3. Self-cascodes over each stage's sinks (W = 640 and 960 um, L = 0.5 um, 40 um a unit) and
+      over the four ``ib`` strings (W = 360 um, L = 0.5 um), hop units 25.5 um instead of 19 um
+      so that the stage currents stay (a self-cascode takes about a quarter of a unit's current
+      at a given gate voltage), and the boost switch 5 um instead of 3 um for the added gate
+      on ``vbn``, drawn in the mirror (DRC, LVS and stage_mismatch passed). The six loaded
+      pairs gave 0.21 to 0.91 % over the 30 samples (0.24 to 0.76 % over 100 samples on a
+      private copy of the deck), but the whole ``signoff run`` gave a loop gain of 2.971 at ss,
+      85 C (3.083 before) and loop_spurious 0.645 there. The self-cascodes' drain junction and
+      gate overlap add capacitance on ``s1`` and ``s2``, which shifts the stages' phase at fp
+      and moves the crossing off the tank's peak: on private copies of the loop deck at ss,
+      85 C, code 63, T fell from 3.004 to 2.970, and taking 3 of Cs1's 12 fingers and 5 of
+      Cs2's 18 off brought it back to 2.998. With L = 1 um self-cascodes instead (schematic,
+      100 samples) ``i1`` against ``ib`` was unchanged (0.76 %) and bias_startup at ss rose to
+      135 ns.
+   4. Attempt 3 with Cs1 at 0.75 pF (9 fingers) and Cs2 at 1.1 pF (13 fingers), the amplifier
+      redrawn (DRC and LVS passed). In the whole ``signoff run`` the loop gain at ss, 85 C was
+      3.065, loop_spurious 0.564, the span at ff, 85 C 2652.5 ppm, supply current 1.752 mA,
+      bias_startup 80.5 ns, and the six loaded pairs 0.20 to 0.90 %. But start-up at ss, 0 C,
+      code 63 grew from 504.4 to 516.1 ns, and at tt, 85 C the code-63 start-up did not settle
+      within its record (6.6 % over the last fifth), so neither the start-up row nor
+      carrier_swing had a figure there. The self-cascodes put about 800 um2 more gate on
+      ``vbn``: at ss the sinks reached only 297 of their 361 uA 60 ns after ``en``, and at tt
+      and ff the stronger boost overshot, the stage-1 sink peaking at 2.7 and 3.0 times its
+      settled current near 40 ns (bias bench), which pulled ``res`` down to about 0.52 V at tt,
+      85 C before the carrier grew. The mirror and amplifier were put back as they were.
 
    The reference's own spread (finding C1) drives most of the error and would shrink every
-   loaded pair with it; its fix is outside this repair.
+   loaded pair with it; its fix is outside this repair. A repair in the mirror needs a
+   ``vbn`` line that settles at every corner with the self-cascodes' gate on it.
 Run
    ``signoff sim signoff/foretune.toml loaded --corner tt --samples 30`` on commit 4fd2261 and on
    attempt 3; private copies of that deck with seeds 1 to 100, with the outputs held, with an
    ideal reference current, and with mirror variants substituted; device decks of a unit, a
    string and self-cascodes; the bias deck with the mirror variants at tt, ss and ff;
-   ``signoff run signoff/foretune_mirror.toml`` and ``signoff run signoff/foretune.toml`` on
-   attempt 3.
+   ``signoff run signoff/foretune_mirror.toml`` on attempt 3, ``signoff run
+   signoff/foretune_amp.toml`` on attempt 4, and ``signoff run signoff/foretune.toml`` on
+   attempts 3 and 4; private copies of the loop deck at ss, 85 C, code 63 with the mirror and
+   the bypasses varied.

@@ -188,8 +188,10 @@ of `ib` against the sinks fail 1 %: 1.421 % against `s1` and 1.360 % against `s2
 `i1` against `ib`, `s1` and `s2` gives 0.770, 0.950 and 0.917 % and `s1` against `s2`
 0.520 % (rows bias_load_*, `signoff sim signoff/foretune.toml loaded --corner tt --samples 30`
 on commit 4fd2261, extracted core, 30 samples). The two `ib` rows stand in `signoff/pending`:
-self-cascodes over the sinks and the `ib` strings met all six pairs (0.91 % worst) but cost
-loop gain at ss, 85 C (2.971) and were reverted; the design failures page gives the attempts.
+self-cascodes over the sinks and the `ib` strings met all six pairs (0.90 % worst), but they
+cost loop gain at ss, 85 C (2.971) or, with smaller source bypasses that restored it (3.065),
+slowed start-up at ss and at tt, 85 C, so they were reverted; the design failures page gives
+the four attempts.
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
 Against the design targets of the architecture's Margins table, in the same run: loop gain
@@ -209,7 +211,7 @@ and 2489.9 ppm at 85 C, short of 2500 (`signoff sim` of a scratch configuration 
 without that route.
 Start-up at ss is missed (541 ns at 85 C and 504 ns at 0 C against 500 ns) and stands in
 `signoff/pending`; the design failures page gives the three attempts behind it. The clean-clone CI
-run of commit 035e3f1 took 2119 s of wall time and 197.5 CPU-minutes on this machine's eight
+run of commit 71968c4 took 2120 s of wall time and 206.6 CPU-minutes on this machine's eight
 cores, over both the 30 minutes aimed for and the 150 CPU-minutes that CI is given; the design
 failures page gives the measurements behind it.
 
