@@ -964,9 +964,9 @@ Branch pairs with the amplifier as the mirror's load
 Symptom
    With the amplifier as the mirror's load, as the oscillator wires it, ``ib`` against the
    stage sinks gave 1.421 % (``s1``) and 1.360 % (``s2``) sigma over the 30 samples at tt,
-   against 1 %; ``i1`` against the sinks gave 0.950 and 0.917 %. The mirror bench, which holds
-   the four outputs on fixed voltages, gives 0.54 to 0.70 % (loaded bench, extracted core,
-   commit 4fd2261).
+   against 1 %; ``i1`` against the sinks gave 0.950 and 0.917 % (loaded bench, extracted core,
+   commit 4fd2261). The mirror bench, which holds the four outputs on fixed voltages, gives
+   0.54 to 0.70 % (signoff run of commit 432c4a3).
 Cause
    The reference current moves by 9.7 % sigma over the samples, most of it from the beta
    multiplier's single density finger (finding C1 of the specification's design review). The
