@@ -188,7 +188,8 @@ of `ib` against the sinks fail 1 %: 1.421 % against `s1` and 1.360 % against `s2
 `i1` against `ib`, `s1` and `s2` gives 0.770, 0.950 and 0.917 % and `s1` against `s2`
 0.520 % (rows bias_load_*, `signoff sim signoff/foretune.toml loaded --corner tt --samples 30`
 on commit 4fd2261, extracted core, 30 samples). The two `ib` rows stand in `signoff/pending`:
-self-cascodes over the sinks and the `ib` strings met all six pairs (0.90 % worst), but they
+self-cascodes over the sinks and the `ib` strings met all six pairs (0.90 % worst in a
+`signoff run` of the drawn attempt, extracted core, not committed as a design), but they
 cost loop gain at ss, 85 C (2.971) or, with smaller source bypasses that restored it (3.065),
 slowed start-up at ss and at tt, 85 C, so they were reverted; the design failures page gives
 the four attempts.
