@@ -189,7 +189,8 @@ that covers it. Where a covering run is not built yet, it is listed in ``signoff
        outputs, and the sinks' output conductance followed.
      - medium
      - Not fixed: self-cascodes over the sinks and ``ib`` met it, but cost loop gain at ss,
-       85 C, then start-up; reverted. Pending (design failures page).
+       85 C, then start-up; larger reference devices reached 1.05 %. None kept. Pending
+       (design failures page).
      - loaded bench, bias_load rows
    * - N1
      - Start-up at ss, code 63 missed 500 ns (516 ns at 0 C, 528 ns at 85 C): ``nb`` carried

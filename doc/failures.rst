@@ -978,7 +978,7 @@ Cause
    current; with the four outputs held at their nominal voltages, 0.022. Over 100 samples the
    pair gave 1.21 % loaded and 0.74 % held.
 Fix
-   None kept; the two ``ib`` rows stand in ``signoff/pending``. Four attempts:
+   None kept; the two ``ib`` rows stand in ``signoff/pending``. Five attempts:
 
    1. A cascode in the diode branch, gated from the stage-1 bias, so that the diode's drain
       follows ``s1``. Not built: on a private device deck the diode's four-unit strings have
@@ -1013,10 +1013,56 @@ Fix
       and ff the stronger boost overshot, the stage-1 sink peaking at 2.7 and 3.0 times its
       settled current near 40 ns (bias bench), which pulled ``res`` down to about 0.52 V at tt,
       85 C before the carrier grew. The mirror and amplifier were put back as they were.
+   5. Larger devices in the reference, in the bias block alone (a schematic block, so no
+      layout changed). On a private bias deck with 70 samples at tt the reference current
+      spreads by 8.55 %. Taking the mismatch off one group at a time gives 6.8 % from XM1,
+      4.6 % from the PMOS mirror fingers and 2.6 % from the NMOS output copies. Each variant
+      below was put into private copies of the loaded deck, with XR retuned to 31 uA at tt.
 
-   The reference's own spread (finding C1) drives most of the error and would shrink every
-   loaded pair with it; its fix is outside this repair. A repair in the mirror needs a
-   ``vbn`` line that settles at every corner with the self-cascodes' gate on it.
+      .. list-table::
+         :header-rows: 1
+
+         * - Reference
+           - Spread
+           - ``ib``/``s1``, ``ib``/``s2``, 30 samples
+           - Same, 100 samples
+         * - As built
+           - 8.55 %
+           - 1.421, 1.360 %
+           - 1.213, 1.243 %
+         * - XM1 and XM2 W = 12 um, L = 0.9 um, PMOS fingers W = 30 um, L = 0.6 um
+           - 3.70 %
+           - 1.054, 0.928 %
+           - 0.862, 0.850 %
+         * - XM1 and XM2 W = 8 um, L = 0.6 um, PMOS fingers W = 40 um, L = 1 um, output
+             copies W = 12 um, L = 3 um
+           - 2.57 %
+           - 0.964, 0.836 %
+           - 0.788, 0.768 %
+         * - No mismatch in the bias
+           - 0
+           - 0.891, 0.739 %
+           - 0.742, 0.686 %
+         * - No mismatch in the bias or the amplifier
+           - 0
+           - 0.849, 0.662 %
+           - 0.719, 0.641 %
+
+      The first variant settles no slower than the present bias at ss, 0 C and at tt (its
+      ready timer was not retuned), but still misses over the 30 samples. The second meets them with 4 % of room, but its
+      larger PMOS gates slow the bias: the bias bench's start took 75 to 102 ns against 48
+      to 60 ns, and the ready timer, whose finger no longer matched the mirror's, fired at 31
+      to 35 ns, before the bias had settled. The longer XM1 also lowers the gate line ``g``
+      by 0.10 to 0.14 V, so the minimum Nst no longer outpulls Pst2. At fs, 0 C, 1.98 V with
+      high resistors the first variant's start-up node rose to 0.79 V, and its reference
+      current stood 8.6 % above its value at 1.8 V.
+      Neither variant was kept.
+
+   The 30 samples draw a mirror floor of 0.85 % for ``ib`` against ``s1`` even with an ideal
+   reference and amplifier, against 0.72 % over 100 samples. A repair with room therefore
+   needs a reference near 2.5 % that still settles before ``ready``, with a start-up detector
+   for its lower gate line, and better matching in the mirror, whose larger gates must still
+   let ``vbn`` and ``iref`` settle at every corner.
 Run
    ``signoff sim signoff/foretune.toml loaded --corner tt --samples 30`` on commit 4fd2261 and on
    attempt 3; private copies of that deck with seeds 1 to 100, with the outputs held, with an
@@ -1025,4 +1071,10 @@ Run
    ``signoff run signoff/foretune_mirror.toml`` on attempt 3, ``signoff run
    signoff/foretune_amp.toml`` on attempt 4, and ``signoff run signoff/foretune.toml`` on
    attempts 3 and 4; private copies of the loop deck at ss, 85 C, code 63 with the mirror and
-   the bypasses varied.
+   the bypasses varied. For attempt 5: a private bias deck with 70 samples at tt and without
+   mismatch over five process corners, 0, 27 and 85 C, 1.62, 1.8 and 1.98 V and three resistor
+   corners; private copies of the bias bench's deck at tt, ss and ff; ``signoff sim
+   signoff/foretune.toml bias --corner tt,ss,ff`` on a working copy with the 2.57 % reference;
+   private copies of the loaded deck with the bias variants and with mismatch taken off the
+   bias, the amplifier, the mirror's input, its sinks or the whole mirror, seeds 1 to 30 and 1
+   to 100.
