@@ -213,9 +213,10 @@ and 2489.9 ppm at 85 C, short of 2500 (`signoff sim` of a scratch configuration 
 without that route.
 Start-up at ss is missed (541 ns at 85 C and 504 ns at 0 C against 500 ns) and stands in
 `signoff/pending`; the design failures page gives the three attempts behind it. The clean-clone CI
-run of commit 71968c4 took 2120 s of wall time and 206.6 CPU-minutes on this machine's eight
-cores, over both the 30 minutes aimed for and the 150 CPU-minutes that CI is given; the design
-failures page gives the measurements behind it.
+run of commit 4b1a1f0 took 1798 s of wall time and 177.0 CPU-minutes on this machine's eight
+cores. Earlier runs of the same benches took 2050 to 2147 s, so the wall time sits at the
+30 minutes aimed for, and the CPU time is over the 150 CPU-minutes that CI is given; the
+design failures page gives the measurements behind it.
 
 Each loop-bench run simulates 14 of the 64 codes (code 0, each bit alone, bit 5 with each
 other bit, and codes 31 and 63) and composes the rest from the bank's admittance on `res`,
