@@ -1014,10 +1014,13 @@ Fix
       settled current near 40 ns (bias bench), which pulled ``res`` down to about 0.52 V at tt,
       85 C before the carrier grew. The mirror and amplifier were put back as they were.
    5. Larger devices in the reference, in the bias block alone (a schematic block, so no
-      layout changed). On a private bias deck with 70 samples at tt the reference current
-      spreads by 8.55 %. Taking the mismatch off one group at a time gives 6.8 % from XM1,
-      4.6 % from the PMOS mirror fingers and 2.6 % from the NMOS output copies. Each variant
-      below was put into private copies of the loaded deck, with XR retuned to 31 uA at tt.
+      layout changed). On a private deck of the bias alone, its output held 0.8 V below the
+      supply, the reference current spreads by 8.55 % over 70 samples at tt (9.7 % in the
+      loaded deck, where the mirror's input sets that voltage). Taking the mismatch off one
+      group at a time gives 6.8 % from XM1, 4.6 % from the PMOS mirror fingers and 2.6 % from
+      the NMOS output copies. Each variant below was put into private copies of the loaded
+      deck (amplifier, mirror and bank extracted, bias from the variant's schematic), with XR
+      retuned to 31 uA at tt.
 
       .. list-table::
          :header-rows: 1

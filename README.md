@@ -191,9 +191,10 @@ on commit 4fd2261, extracted core, 30 samples). The two `ib` rows stand in `sign
 self-cascodes over the sinks and the `ib` strings met all six pairs (0.90 % worst in a
 `signoff run` of the drawn attempt, extracted core, not committed as a design), but they
 cost loop gain at ss, 85 C (2.971) or, with smaller source bypasses that restored it (3.065),
-slowed start-up at ss and at tt, 85 C, so they were reverted. Larger devices in the reference
-brought `ib` against `s1` to 1.054 % without slowing the bias (private copy of the loaded deck,
-extracted core), and were not kept either. The design failures page gives the five attempts.
+slowed start-up at ss and at tt, 85 C, so they were reverted. Larger devices in the reference,
+sized so that the bias settles no slower at ss, 0 C and at tt, brought `ib` against `s1` to
+1.054 % (private copy of the loaded deck, extracted core, bias schematic), and were not kept
+either. The design failures page gives the five attempts.
 
 Loop gain and span are met on the extracted core, but without the 15 % margin aimed for.
 Against the design targets of the architecture's Margins table, in the same run: loop gain
